@@ -207,9 +207,9 @@ C {lab_pin.sym} 1480 530 0 0 {name=l57 sig_type=std_logic lab=raw1}
 C {lab_pin.sym} 1480 500 0 0 {name=l58 sig_type=std_logic lab=VDD}
 T {3 in series, so wide} 1400 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 500 0 0 {name=Mnor2_n1
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +222,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1900 470 0 0 {name=l61 sig_type=std_logic lab=raw2}
 C {lab_pin.sym} 1860 500 2 0 {name=l62 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1900 530 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 530 0 0 {name=l63 sig_type=std_logic lab=nor2_sn}
 C {lab_pin.sym} 1900 500 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {fast fall ends PH1} 1820 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=Mnor2_n2
@@ -1118,3 +1118,231 @@ C {lab_pin.sym} 1440 2900 2 0 {name=l344 sig_type=std_logic lab=gap21}
 C {lab_pin.sym} 1480 2930 0 0 {name=l345 sig_type=std_logic lab=late2}
 C {lab_pin.sym} 1480 2900 0 0 {name=l346 sig_type=std_logic lab=VDD}
 T {sets non-overlap} 1400 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=Mholddelay1_n
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 3170 0 0 {name=l347 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 180 3200 2 0 {name=l348 sig_type=std_logic lab=clockb}
+C {lab_pin.sym} 220 3230 0 0 {name=l349 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 3200 0 0 {name=l350 sig_type=std_logic lab=VSS}
+T {holds PH2 past the next stage's sampling} 140 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 3200 0 0 {name=Mholddelay1_p
+W=0.84
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 3170 0 0 {name=l351 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 3200 2 0 {name=l352 sig_type=std_logic lab=clockb}
+C {lab_pin.sym} 640 3230 0 0 {name=l353 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 640 3200 0 0 {name=l354 sig_type=std_logic lab=VDD}
+T {holds PH2 past the next stage's sampling} 560 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3200 0 0 {name=Mholddelay2_n
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 3170 0 0 {name=l355 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 1020 3200 2 0 {name=l356 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 1060 3230 0 0 {name=l357 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 3200 0 0 {name=l358 sig_type=std_logic lab=VSS}
+T {holds PH2 past the next stage's sampling} 980 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 3200 0 0 {name=Mholddelay2_p
+W=0.84
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 3170 0 0 {name=l359 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 3200 2 0 {name=l360 sig_type=std_logic lab=hold1}
+C {lab_pin.sym} 1480 3230 0 0 {name=l361 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 1480 3200 0 0 {name=l362 sig_type=std_logic lab=VDD}
+T {holds PH2 past the next stage's sampling} 1400 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 3200 0 0 {name=Mholddelay3_n
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1900 3170 0 0 {name=l363 sig_type=std_logic lab=hold3}
+C {lab_pin.sym} 1860 3200 2 0 {name=l364 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 1900 3230 0 0 {name=l365 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 3200 0 0 {name=l366 sig_type=std_logic lab=VSS}
+T {holds PH2 past the next stage's sampling} 1820 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 3200 0 0 {name=Mholddelay3_p
+W=0.84
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 3170 0 0 {name=l367 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 3200 2 0 {name=l368 sig_type=std_logic lab=hold2}
+C {lab_pin.sym} 2320 3230 0 0 {name=l369 sig_type=std_logic lab=hold3}
+C {lab_pin.sym} 2320 3200 0 0 {name=l370 sig_type=std_logic lab=VDD}
+T {holds PH2 past the next stage's sampling} 2240 3260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3500 0 0 {name=Mholddelay4_n
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 3470 0 0 {name=l371 sig_type=std_logic lab=hold4}
+C {lab_pin.sym} 180 3500 2 0 {name=l372 sig_type=std_logic lab=hold3}
+C {lab_pin.sym} 220 3530 0 0 {name=l373 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 3500 0 0 {name=l374 sig_type=std_logic lab=VSS}
+T {holds PH2 past the next stage's sampling} 140 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 3500 0 0 {name=Mholddelay4_p
+W=0.84
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 3470 0 0 {name=l375 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 3500 2 0 {name=l376 sig_type=std_logic lab=hold3}
+C {lab_pin.sym} 640 3530 0 0 {name=l377 sig_type=std_logic lab=hold4}
+C {lab_pin.sym} 640 3500 0 0 {name=l378 sig_type=std_logic lab=VDD}
+T {holds PH2 past the next stage's sampling} 560 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3500 0 0 {name=Mholddelay5_n
+W=0.42
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 3470 0 0 {name=l379 sig_type=std_logic lab=clock_late}
+C {lab_pin.sym} 1020 3500 2 0 {name=l380 sig_type=std_logic lab=hold4}
+C {lab_pin.sym} 1060 3530 0 0 {name=l381 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 3500 0 0 {name=l382 sig_type=std_logic lab=VSS}
+T {holds PH2 past the next stage's sampling} 980 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 3500 0 0 {name=Mholddelay5_p
+W=0.84
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 3470 0 0 {name=l383 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 3500 2 0 {name=l384 sig_type=std_logic lab=hold4}
+C {lab_pin.sym} 1480 3530 0 0 {name=l385 sig_type=std_logic lab=clock_late}
+C {lab_pin.sym} 1480 3500 0 0 {name=l386 sig_type=std_logic lab=VDD}
+T {holds PH2 past the next stage's sampling} 1400 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3800 0 0 {name=Mnor2_n4
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 3770 0 0 {name=l387 sig_type=std_logic lab=nor2_sn}
+C {lab_pin.sym} 180 3800 2 0 {name=l388 sig_type=std_logic lab=clock_late}
+C {lab_pin.sym} 220 3830 0 0 {name=l389 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 3800 0 0 {name=l390 sig_type=std_logic lab=VSS}
+T {in series with CLK, delays only the PH2 fall} 140 3860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 3800 0 0 {name=Mnor2_p4
+W=6
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 3770 0 0 {name=l391 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 3800 2 0 {name=l392 sig_type=std_logic lab=clock_late}
+C {lab_pin.sym} 640 3830 0 0 {name=l393 sig_type=std_logic lab=nor2_s1}
+C {lab_pin.sym} 640 3800 0 0 {name=l394 sig_type=std_logic lab=VDD}
+T {beside CLK, PH2 rises as before} 560 3860 0 0 0.2 0.2 {}
