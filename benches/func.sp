@@ -30,6 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) i(vdd) i(vreference) v(vdd) v(xdut.xbody.xp) v(xdut.xbody.xn)
++ v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
 tran 0.05n 902n
 
 * power over the last eight cycles, reference current included
@@ -46,12 +47,15 @@ let xcm = (xp_hold + xn_hold) / 2
 echo "xcm_hold_v = $&xcm"
 
 * record for the held-sample reader
-linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
+linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)
 let inp = v(inp_source)
 let inn = v(inn_source)
-wrdata func.txt clk outp outn inp inn
+let ph1 = v(xdut.xbody.ph1)
+let ph1e = v(xdut.xbody.ph1e)
+let ph2 = v(xdut.xbody.ph2)
+wrdata func.txt clk outp outn inp inn ph1 ph1e ph2
 .endc
 .end

@@ -9,6 +9,21 @@ import numpy as np
 
 
 RECORD = ["time", "clk", "outp", "outn", "inp", "inn"]
+PHASES = ["ph1", "ph1e", "ph2"]
+
+# The next stage samples the held output up to 0.5 ns after its CLK rise.
+READ_DELAY = 0.5e-9
+
+# A stretched hold must end on its sample within the function limit.
+FUNCTION_LIMIT = 5e-3
+
+# start-up tolerances: 1 LSB of a 10-bit, 1.0 V differential full scale, and the common mode
+LSB = 1.0 / 1024
+COMMON_MODE_LIMIT = 10e-3
+STARTUP_RECORD = RECORD + ["cold_outp", "cold_outn", "cold_pd"]
+
+# samples that must follow the settled one before a start-up count is decided
+STARTUP_EVIDENCE = 5
 
 
 class MeasureError(Exception):
@@ -79,12 +94,7 @@ def hold_phases(table):
     return phases
 
 
-def held_samples(table, skip, count=None):
-    """Differential output at each CLK rising edge, and the input at the falling edge before it.
-
-    The sample is taken when CLK falls (end of track); the held value is read when CLK rises.
-    """
-    time = table["time"]
+def used_holds(table, skip, count=None):
     pairs = hold_phases(table)[skip:]
     if count is not None:
         if len(pairs) < count:
@@ -92,11 +102,115 @@ def held_samples(table, skip, count=None):
         pairs = pairs[:count]
     if not pairs:
         raise MeasureError("no held samples")
-    falls_used = np.array([pair[0] for pair in pairs])
-    rises_used = np.array([pair[1] for pair in pairs])
-    held = sample_at(time, table["outp"] - table["outn"], rises_used)
-    sampled = sample_at(time, table["inp"] - table["inn"], falls_used)
-    return rises_used, held, sampled
+    return np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs])
+
+
+def held_samples(table, skip, count=None):
+    """Differential output READ_DELAY after each CLK rise, and the input at the CLK fall before it.
+
+    The sample is taken when CLK falls (end of track). The held value is read when the next
+    stage has sampled it, READ_DELAY after the CLK rise that ends the hold.
+    """
+    falls, rises = used_holds(table, skip, count)
+    reads = rises + READ_DELAY
+    held = sample_at(table["time"], table["outp"] - table["outn"], reads)
+    sampled = sample_at(table["time"], table["inp"] - table["inn"], falls)
+    return reads, held, sampled
+
+
+def hold_end_change(table, skip, count=None):
+    """Largest change of the held output between the CLK rise and READ_DELAY after it."""
+    _, rises = used_holds(table, skip, count)
+    output = table["outp"] - table["outn"]
+    at_rise = sample_at(table["time"], output, rises)
+    at_read = sample_at(table["time"], output, rises + READ_DELAY)
+    return float(np.max(np.abs(at_read - at_rise)))
+
+
+def phase_timing(table):
+    """Worst phase edges against CLK, each at its own mid-swing, over the whole record.
+
+    ph2_late: PH2 fall after the CLK rise. gap_rise: PH1 or PH1E rise after the PH2 fall.
+    gap_fall: PH2 rise after the PH1 fall. lead: PH1E fall ahead of the PH1 fall.
+    """
+    time = table["time"]
+
+    def edges(name, rising):
+        signal = table[name]
+        return crossings(time, signal, 0.5 * (signal.max() + signal.min()), rising)
+
+    clock_rises = edges("clk", True)
+    if len(clock_rises) < 2:
+        raise MeasureError("fewer than two CLK rises")
+    window = 0.25 * float(np.median(np.diff(clock_rises)))
+
+    def nearest(later, instants):
+        """Signed offset of the nearest edge from each instant, so an early edge reads negative.
+
+        An instant within a quarter period of either end of the record may have its edge cut off,
+        so it is skipped; anywhere else a missing edge fails.
+        """
+        offsets = []
+        for instant in instants:
+            offset = later[np.argmin(np.abs(later - instant))] - instant if later.size else np.inf
+            if abs(offset) <= window:
+                offsets.append(offset)
+            elif time[0] + window < instant < time[-1] - window:
+                raise MeasureError(f"no phase edge within {window * 1e9:.1f} ns of {instant * 1e9:.2f} ns")
+        if not offsets:
+            raise MeasureError("no phase edge to measure")
+        return np.array(offsets)
+
+    ph2_falls, ph2_rises = edges("ph2", False), edges("ph2", True)
+    ph1_rises, ph1_falls = edges("ph1", True), edges("ph1", False)
+    ph1e_rises, ph1e_falls = edges("ph1e", True), edges("ph1e", False)
+    return {
+        "ph2_late": float(nearest(ph2_falls, clock_rises).min()),
+        "gap_rise": float(min(nearest(ph1_rises, ph2_falls).min(), nearest(ph1e_rises, ph2_falls).min())),
+        "gap_fall": float(nearest(ph2_rises, ph1_falls).min()),
+        "lead": float(nearest(ph1_falls, ph1e_falls).min()),
+    }
+
+
+def startup_cycles(table):
+    """CLK rises from the PD fall of the cold copy to the first held value from which every later one
+    stays within LSB of the reference copy's, with its common mode within COMMON_MODE_LIMIT.
+
+    The reference copy must itself hold its input within FUNCTION_LIMIT, so two stuck copies fail.
+    """
+    time = table["time"]
+    pd = table["cold_pd"]
+    pd_falls = crossings(time, pd, 0.5 * (pd.max() + pd.min()), rising=False)
+    if pd_falls.size != 1:
+        raise MeasureError(f"PD of the cold copy falls {pd_falls.size} times, expected once")
+    pd_fall = pd_falls[0]
+    holds = [(start, end) for start, end in hold_phases(table) if start > pd_fall]
+    if len(holds) <= STARTUP_EVIDENCE:
+        raise MeasureError(f"{len(holds)} holds after PD falls")
+    starts = np.array([start for start, _ in holds])
+    reads = np.array([end for _, end in holds]) + READ_DELAY
+    reference = sample_at(time, table["outp"] - table["outn"], reads)
+    cold = sample_at(time, table["cold_outp"] - table["cold_outn"], reads)
+    reference_cm = sample_at(time, 0.5 * (table["outp"] + table["outn"]), reads)
+    cold_cm = sample_at(time, 0.5 * (table["cold_outp"] + table["cold_outn"]), reads)
+    sampled = sample_at(time, table["inp"] - table["inn"], starts)
+
+    # check the reference copy against its input
+    reference_error, index = worst_error(reference, sampled)
+    if reference_error > FUNCTION_LIMIT:
+        raise MeasureError(f"the reference copy holds {reference[index] * 1e3:.3f} mV "
+                           f"for {sampled[index] * 1e3:.3f} mV")
+
+    # find the first held value after which the cold copy stays within tolerance
+    good = (np.abs(cold - reference) <= LSB) & (np.abs(cold_cm - reference_cm) <= COMMON_MODE_LIMIT)
+    bad = np.nonzero(~good)[0]
+    first = 0 if bad.size == 0 else int(bad[-1]) + 1
+    if len(holds) - first < STARTUP_EVIDENCE:
+        raise MeasureError(f"the cold copy is not settled with {STARTUP_EVIDENCE} samples to spare "
+                           f"({len(holds) - first} settled at the end of the record)")
+    rises = crossings(time, table["clk"], 0.5 * (table["clk"].max() + table["clk"].min()), rising=True)
+    cycles = int(np.count_nonzero((rises > pd_fall) & (rises <= holds[first][1])))
+    return cycles, reads, reference, cold, reference_cm, cold_cm
 
 
 def worst_error(held, expected):
@@ -138,7 +252,11 @@ def sfdr_sndr(samples, cycles):
 
 
 def settling_error(table, stretch=2.0):
-    """Error at the normal CLK edge against the end of a stretched hold, worst of all stretched holds."""
+    """Error at the normal read instant against the end of a stretched hold, worst of all stretched holds.
+
+    Each stretched hold must end on the input it sampled, with its sign, within FUNCTION_LIMIT,
+    so a stuck output can't read as settled.
+    """
     time = table["time"]
     holds = hold_phases(table)
     if len(holds) < 3:
@@ -151,26 +269,34 @@ def settling_error(table, stretch=2.0):
     output = table["outp"] - table["outn"]
     errors = []
     for start, end in stretched:
-        at_edge, final = sample_at(time, output, [start + normal, end])
-        errors.append((abs(at_edge - final), final))
-    return max(errors)[0], errors
+        at_read, final = sample_at(time, output, [start + normal + READ_DELAY, end + READ_DELAY])
+        sample = float(sample_at(time, table["inp"] - table["inn"], [start])[0])
+        if abs(final - sample) > FUNCTION_LIMIT or np.sign(final) != np.sign(sample):
+            raise MeasureError(f"stretched hold from {start * 1e9:.2f} ns ends at {final * 1e3:.3f} mV "
+                               f"for a sample of {sample * 1e3:.3f} mV")
+        errors.append((abs(at_read - final), final, sample))
+    worst = max(error for error, _, _ in errors)
+    return worst, errors
 
 
 # bench figures
-def figure_func(directory, skip):
-    table = read_table(os.path.join(directory, "func.txt"), RECORD)
-    instants, held, sampled = held_samples(table, skip)
+def figure_func(directory, skip, count):
+    table = read_table(os.path.join(directory, "func.txt"), RECORD + PHASES)
+    instants, held, sampled = held_samples(table, skip, count)
     for instant, out, expected in zip(instants, held, sampled):
         print(f"held at {instant * 1e9:8.2f} ns: {out * 1e3:9.3f} mV for {expected * 1e3:9.3f} mV")
     worst, _ = worst_error(held, sampled)
     print(f"err_mv = {worst * 1e3:.6g}")
+    print(f"hold_end_mv = {hold_end_change(table, skip, count) * 1e3:.6g}")
+    for name, value in phase_timing(table).items():
+        print(f"{name}_ns = {value * 1e9:.6g}")
 
 
 def figure_settle(directory):
-    table = read_table(os.path.join(directory, "settle.txt"), ["time", "clk", "outp", "outn"])
+    table = read_table(os.path.join(directory, "settle.txt"), RECORD)
     worst, errors = settling_error(table)
-    for error, final in errors:
-        print(f"stretched hold, final {final * 1e3:9.3f} mV, error {error * 1e3:.4f} mV")
+    for error, final, sample in errors:
+        print(f"stretched hold, final {final * 1e3:9.3f} mV for {sample * 1e3:9.3f} mV, error {error * 1e3:.4f} mV")
     print(f"err_mv = {worst * 1e3:.6g}")
 
 
@@ -194,9 +320,29 @@ def figure_sfdr(directory, skip, count, cycles):
     print(f"sndr_db = {sndr:.6g}")
 
 
+def figure_offset(directory, skip, count):
+    table = read_table(os.path.join(directory, "offset.txt"), RECORD)
+    instants, held, sampled = held_samples(table, skip, count)
+    if np.max(np.abs(sampled)) > LSB:
+        raise MeasureError(f"offset record has an input of {np.max(np.abs(sampled)) * 1e3:.3f} mV")
+    for instant, out in zip(instants, held):
+        print(f"held at {instant * 1e9:8.2f} ns: {out * 1e3:9.4f} mV")
+    print(f"spread_mv = {np.ptp(held) * 1e3:.6g}")
+    print(f"vos_mv = {np.mean(held) * 1e3:.6g}")
+
+
+def figure_startup(directory):
+    table = read_table(os.path.join(directory, "startup.txt"), STARTUP_RECORD)
+    cycles, reads, reference, cold, reference_cm, cold_cm = startup_cycles(table)
+    for instant, ref, out, ref_cm, out_cm in zip(reads, reference, cold, reference_cm, cold_cm):
+        print(f"held at {instant * 1e9:8.2f} ns: cold {out * 1e3:9.3f} mV, reference {ref * 1e3:9.3f} mV, "
+              f"common modes {out_cm:.4f} V and {ref_cm:.4f} V")
+    print(f"cycles = {cycles}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="hastyhold held-sample figures")
-    parser.add_argument("bench", choices=["func", "settle", "track", "sfdr"])
+    parser.add_argument("bench", choices=["func", "settle", "track", "sfdr", "startup", "offset"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--skip", type=int, default=2)
     parser.add_argument("--count", type=int)
@@ -206,9 +352,13 @@ def main(argv=None):
     print(f"measure: {args.bench} in {args.dir}")
     try:
         if args.bench == "func":
-            figure_func(args.dir, args.skip)
+            figure_func(args.dir, args.skip, args.count)
         elif args.bench == "settle":
             figure_settle(args.dir)
+        elif args.bench == "offset":
+            figure_offset(args.dir, args.skip, args.count)
+        elif args.bench == "startup":
+            figure_startup(args.dir)
         elif args.bench == "track":
             figure_track(args.dir, args.skip, args.count, *args.cycles)
         else:

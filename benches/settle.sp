@@ -32,14 +32,16 @@ vin_n inn_source 0 pwl(0 0.65 51.5n 0.65 51.6n 1.15 101.5n 1.15 101.6n 0.65
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(outp) v(outn)
+save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 tran 0.02n 661.05n
 
 * record for the settling reader
-linearize v(clk) v(outp) v(outn)
+linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)
-wrdata settle.txt clk outp outn
+let inp = v(inp_source)
+let inn = v(inn_source)
+wrdata settle.txt clk outp outn inp inn
 .endc
 .end
