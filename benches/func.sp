@@ -14,16 +14,17 @@ vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
 vpd pd_source 0 0
 
 * a zero level for two cycles, then eight levels over +/-0.49 V differential, two cycles each
-* Each level changes 0.5 ns after a CLK rise, once the input switches are open.
+* Each level changes 5 ns after a CLK rise, in track, so that its edge does not feed through
+* the open input switches while the next stage samples the held output.
 .param d1=0.07 d2=-0.49 d3=0.49 d4=-0.21 d5=0.35 d6=-0.07 d7=0.21 d8=-0.35
-vin_p inp_source 0 pwl(0 0.9 101.5n 0.9 101.6n {0.9+d1/2} 201.5n {0.9+d1/2} 201.6n {0.9+d2/2} 301.5n {0.9+d2/2}
-+ 301.6n {0.9+d3/2} 401.5n {0.9+d3/2} 401.6n {0.9+d4/2} 501.5n {0.9+d4/2} 501.6n {0.9+d5/2}
-+ 601.5n {0.9+d5/2} 601.6n {0.9+d6/2} 701.5n {0.9+d6/2} 701.6n {0.9+d7/2} 801.5n {0.9+d7/2}
-+ 801.6n {0.9+d8/2})
-vin_n inn_source 0 pwl(0 0.9 101.5n 0.9 101.6n {0.9-d1/2} 201.5n {0.9-d1/2} 201.6n {0.9-d2/2} 301.5n {0.9-d2/2}
-+ 301.6n {0.9-d3/2} 401.5n {0.9-d3/2} 401.6n {0.9-d4/2} 501.5n {0.9-d4/2} 501.6n {0.9-d5/2}
-+ 601.5n {0.9-d5/2} 601.6n {0.9-d6/2} 701.5n {0.9-d6/2} 701.6n {0.9-d7/2} 801.5n {0.9-d7/2}
-+ 801.6n {0.9-d8/2})
+vin_p inp_source 0 pwl(0 0.9 106n 0.9 106.1n {0.9+d1/2} 206n {0.9+d1/2} 206.1n {0.9+d2/2} 306n {0.9+d2/2}
++ 306.1n {0.9+d3/2} 406n {0.9+d3/2} 406.1n {0.9+d4/2} 506n {0.9+d4/2} 506.1n {0.9+d5/2}
++ 606n {0.9+d5/2} 606.1n {0.9+d6/2} 706n {0.9+d6/2} 706.1n {0.9+d7/2} 806n {0.9+d7/2}
++ 806.1n {0.9+d8/2})
+vin_n inn_source 0 pwl(0 0.9 106n 0.9 106.1n {0.9-d1/2} 206n {0.9-d1/2} 206.1n {0.9-d2/2} 306n {0.9-d2/2}
++ 306.1n {0.9-d3/2} 406n {0.9-d3/2} 406.1n {0.9-d4/2} 506n {0.9-d4/2} 506.1n {0.9-d5/2}
++ 606n {0.9-d5/2} 606.1n {0.9-d6/2} 706n {0.9-d6/2} 706.1n {0.9-d7/2} 806n {0.9-d7/2}
++ 806.1n {0.9-d8/2})
 
 .control
 set num_threads=1

@@ -25,9 +25,9 @@ xcold_load_n cold_outn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 * clock, track first; rises at 1.05 ns + k 50 ns
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
 
-* +/-0.25 V differential, alternating every cycle, changing 0.5 ns after each CLK rise
-vin_p inp_source 0 pulse(0.775 1.025 1.5n 0.1n 0.1n 49.9n 100n)
-vin_n inn_source 0 pulse(1.025 0.775 1.5n 0.1n 0.1n 49.9n 100n)
+* +/-0.25 V differential, alternating every cycle, changing 5 ns after each CLK rise
+vin_p inp_source 0 pulse(0.775 1.025 6n 0.1n 0.1n 49.9n 100n)
+vin_n inn_source 0 pulse(1.025 0.775 6n 0.1n 0.1n 49.9n 100n)
 
 .control
 set num_threads=1

@@ -1006,7 +1006,7 @@ C {lab_pin.sym} 1480 2600 0 0 {name=l310 sig_type=std_logic lab=VDD}
 T {p twice n, equal edges} 1400 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 2600 0 0 {name=Mgap11_n
 W=0.42
-L=0.25
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1022,7 +1022,7 @@ C {lab_pin.sym} 1900 2570 0 0 {name=l313 sig_type=std_logic lab=late1}
 C {lab_pin.sym} 1860 2600 2 0 {name=l314 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 1900 2630 0 0 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 2600 0 0 {name=l316 sig_type=std_logic lab=VSS}
-T {sets non-overlap} 1820 2660 0 0 0.2 0.2 {}
+T {long, slows the PH2 rise at ff} 1820 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 2600 0 0 {name=Mgap11_p
 W=0.84
 L=0.25

@@ -39,9 +39,35 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta and Cs taken from the netlist at each corner. pm_cm covers the output common-mode loop only. The start-up, model and offset rows, the layout, the datasheet and the planted faults are not built yet and are listed in `signoff/pending` with the reason for each, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
-## Setting up and running
+## Pins
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem and the `signoff` command on your PATH, and Python 3.11 with pip. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
+| Pin | Direction | Level |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | 0 V |
+| INP, INN | input | 0.9 V common mode, 1.0 Vpp differential full scale (0.65 to 1.15 V a side), from 50 ohm a side |
+| OUTP, OUTN | output | held differential output around VOCM = VDD/2, each loaded by the next stage's 1 pF |
+| CLK | input | 20 MHz, 50 % duty, rail to rail, 100 ps edges; high is track, low is hold |
+| IREF | input | 20 uA sunk into a diode-connected NMOS |
+| PD | input | power-down, active high, rail to rail |
+
+The held output is valid from the end of settling until 0.5 ns after the next CLK rise, so the next stage can sample it up to 0.5 ns after its own clock edge.
+
+## Tools and PDK
+
+The project needs these, none of which it installs itself:
+
+| Tool | Where it comes from |
+|---|---|
+| SKY130 PDK (sky130A, with its ngspice, xschem, Magic, Netgen and KLayout set-up) | the open_pdks build of the chip design machine image, found through `$PDK_ROOT` (default `/opt/pdk`) |
+| ngspice, xschem, Magic, Netgen, KLayout | the machine image's EDA installation, on the PATH |
+| `signoff` | the sign-off command of the machine image (`/opt/signoff`, on the PATH) |
+| Python 3.11 with numpy | the machine image |
+| scipy, matplotlib, pytest | PyPI, installed by `make setup` from `requirements.txt` |
+
+`signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## Setting up and running
 
 Two commands do all the set-up on a fresh machine. The first builds the netlists and runs the whole track-and-hold at the typical corner, printing its held samples and figures:
 
@@ -55,7 +81,7 @@ The second builds everything (netlists, device tables, sizing) and passes the te
 make test
 ```
 
-`make signoff` runs the whole sign-off, which takes several minutes. CI runs `.ci/run`, which installs the Python packages, calls `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make signoff` runs the whole sign-off. It takes 15 to 25 minutes on 8 cores, and about four times as long on 2 cores. Its results land in `build/signoff/hastyhold/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Layout of the tree
 
