@@ -20,12 +20,12 @@ vpd pd_source 0 0
 * +/-0.5 V differential samples, alternating every cycle, each changing 5 ns after a CLK rise
 vin_p inp_source 0 pwl(0 1.15 56n 1.15 56.1n 0.65 106n 0.65 106.1n 1.15 156n 1.15
 + 156.1n 0.65 206n 0.65 206.1n 1.15 256n 1.15 256.1n 0.65
-+ 306n 0.65 306.1n 1.15 426.5n 1.15 426.6n 0.65 476.5n 0.65
-+ 476.6n 1.15 526.5n 1.15 526.6n 0.65 656n 0.65 656.1n 1.15)
++ 306n 0.65 306.1n 1.15 431n 1.15 431.1n 0.65 481n 0.65
++ 481.1n 1.15 531n 1.15 531.1n 0.65 656n 0.65 656.1n 1.15)
 vin_n inn_source 0 pwl(0 0.65 56n 0.65 56.1n 1.15 106n 1.15 106.1n 0.65
 + 156n 0.65 156.1n 1.15 206n 1.15 206.1n 0.65 256n 0.65
-+ 256.1n 1.15 306n 1.15 306.1n 0.65 426.5n 0.65 426.6n 1.15
-+ 476.5n 1.15 476.6n 0.65 526.5n 0.65 526.6n 1.15 656n 1.15
++ 256.1n 1.15 306n 1.15 306.1n 0.65 431n 0.65 431.1n 1.15
++ 481n 1.15 481.1n 0.65 531n 0.65 531.1n 1.15 656n 1.15
 + 656.1n 0.65)
 
 .control
