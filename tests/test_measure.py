@@ -339,3 +339,36 @@ def test_cli_offset_refuses_an_input(tmp_path):
     write_table(tmp_path / "offset.txt", {"time": time, "clk": clock_wave(time), "outp": common, "outn": common,
                                            "inp": common + 0.01, "inn": common})
     assert measure.main(["offset", "--dir", str(tmp_path), "--skip", "4", "--count", "5"]) == 1
+
+
+# worst spur and the tracking deviation
+@pytest.mark.parametrize("levels", [(62.0, 70.0), (70.0, 62.0)])
+def test_sfdr_takes_the_largest_spur(levels):
+    # the second harmonic and the third, each the larger in turn
+    samples = (tone(64, 29, 0.45, harmonic_dbc=levels[0], harmonic=2)
+               + tone(64, 29, 0.45, harmonic_dbc=levels[1], harmonic=3) - tone(64, 29, 0.45))
+    sfdr, _ = measure.sfdr_sndr(samples, 29)
+    assert sfdr == pytest.approx(62.0, abs=0.02)
+
+
+def held_record(held, skip=2):
+    """A whole-circuit record whose differential output holds each value around its read instant."""
+    time = np.arange(0, (len(held) + skip + 2) * PERIOD, 0.05e-9)
+    clock = clock_wave(time)
+    rises = measure.crossings(time, clock, 0.9)
+    output = np.zeros_like(time)
+    for index, rise in enumerate(rises[skip + 1:skip + 1 + len(held)]):  # the first rise ends no hold
+        output[(time > rise - 10e-9) & (time < rise + 10e-9)] = held[index]
+    zero = np.zeros_like(time)
+    return {"time": time, "clk": clock, "outp": output / 2 + 0.9, "outn": -output / 2 + 0.9, "inp": zero, "inn": zero}
+
+
+@pytest.mark.parametrize("amplitudes, expected", [((0.45, 0.225), 6.0206), ((0.225, 0.45), 6.0206),
+                                                  ((0.45, 0.401), 1.0013)])
+def test_cli_track_deviation(tmp_path, capsys, amplitudes, expected):
+    # a high tone at half the low one's amplitude reads 6.02 dB, not 3.01, and a gain of 2 reads the same
+    write_table(tmp_path / "track_low.txt", held_record(tone(32, 3, amplitudes[0])))
+    write_table(tmp_path / "track_high.txt", held_record(tone(32, 15, amplitudes[1])))
+    assert measure.main(["track", "--dir", str(tmp_path), "--skip", "2", "--count", "32", "--cycles", "3", "15"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["dev_db"]) == pytest.approx(expected, abs=1e-3)
