@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the clocks frozen in hold, XP, XN, VCMFB and the CMFB sense nodes have no DC path, so an AC or noise analysis would describe a mis-biased amplifier.
      - serious
      - The frozen-hold bench runs a transient into a 100 ns hold, ties the floating nodes to the voltages that the transient left, and compares operating point with transient. A difference over 10 mV voids the run. The plan's 1 Gohm paths were too weak against the leakage of the low-threshold CMFB switches, so each node is held by a source behind a 1e9 H inductor, which is exact at DC and open above 1 Hz.
-     - loop and noise benches. ``tests/test_loopgain.py`` checks the comparison with a passing, a failing and a garbled case.
+     - loop and noise benches. ``tests/test_frozen.py`` checks the comparison with a passing, a failing and a garbled case.
    * - DR4
      - The paper's noise equations with G = 1 read the OTA noise about 2/beta^2 low, so a Miller capacitor sized by them misses the 200 uV row.
      - serious
