@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, each working concrete cases through it at the worst corner. A second reading of the plan added cases R1 to R3. Every case below held for the plan, and the plan was changed as the table says. No limit was eased.
 
+The first whole circuit (every block as schematic transistors) was then reviewed by reading its netlists, benches and readers and by short single-bench runs. Its cases are C1 to C9 at the end of the table, each with the fix and the test or row that now covers it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -72,3 +74,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The frozen-hold benches also hold the gate and bootstrap-capacitor nodes of every closed bootstrapped switch at their transient voltages, include them and AP, AN in the 10 mV comparison, and print the flip switches' on-resistance.
      - loop and noise benches.
+   * - C1
+     - The flip switches opened as soon as PH2 fell, 0.09 to 0.24 ns after the CLK rise, so a next stage that samples up to 0.36 ns after its own clock edge saw the held output already moving (5.8 mV at 0.3 ns at tt). Every reader took the held value at the CLK rise, just before the movement.
+     - serious
+     - hh_clkgen holds PH2 until a delayed copy of CLK has risen too (five inverters at L = 0.3 um into a series NMOS of the PH2 gate), so PH2 falls 0.58 ns or more after the CLK rise, and the PH1 side of the non-overlap was slowed to keep 0.3 ns at ff. Every reader takes each held value 0.5 ns after the CLK rise. The benches' input steps moved into mid-track, 5 ns after the rise, because a 0.5 V step in 0.1 ns at the read instant fed 0.1 mV through the open input switches.
+     - Rows hold_end (func.hold_end_mv, at most 0.1 mV), ph2_after_clock (at least 0.5 ns), nonoverlap_rise, nonoverlap_fall (at least 0.3 ns) and ph1e_lead (at least 0.2 ns) at every corner, from the func bench with the real phase loads. ``tests/test_measure.py`` checks the read instant, the hold-end change and the phase edges, early edges reading negative.
+   * - C6
+     - The settle reader compared each stretched hold only with its own later value, so a stuck output gave err_mv = 0.
+     - serious
+     - The settle bench records the input, and the reader requires each stretched hold to end on its sample, with its sign, within the function limit of 5 mV.
+     - ``tests/test_measure.py``: a stuck, a sign-reversed and a 6 mV-off stretched hold each fail, and the worst of two stretched holds is taken in both orders.
+   * - C7
+     - The readers' tests passed with dev_db in 10 log10 or without abs, the first or best stretched hold, the first spur instead of the largest, and max instead of min of the common-mode margins. func accepted a record cut after 3 samples.
+     - moderate
+     - Known answers and unequal pairs in both orders for each worst that a reader picks. func requires its 16 samples.
+     - ``tests/test_measure.py`` (dev_db at 6.02 dB both ways, the larger of two unequal spurs in both orders, the worse stretched hold in both orders, func's sample count).
+   * - C9
+     - The README did not say where the tools and the PDK come from, had no pin table, understated the sign-off time and called a project row the specification's. This table cited a test file that no longer exists.
+     - minor
+     - README sections on pins with their levels, tools and PDK, and the sign-off's time and results. Project rows are named as the project's own in the results table. The citation names ``tests/test_frozen.py``.
+     - Read at the next review.
