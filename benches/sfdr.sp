@@ -6,7 +6,9 @@ hastyhold SFDR at 9.0625 MHz, 64 coherent samples
 
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
 
-* start VCMFB near its settled value (VCMB, about VDD - 1.2 V) so the record begins within two cycles
+* start VCMFB near its settled value (VCMB, about VDD - 1.2 V)
+* The output common mode still needs about ten cycles at ss_cold, as the start-up bench shows,
+* so the readers skip the first 12 holds.
 .ic v(xdut.xbody.vcmfb)={vdd-1.2}
 
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
@@ -21,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.05n 3352n
+tran 0.05n 3852n
 
 * record for the spectrum
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
