@@ -19,3 +19,12 @@ PH1B behind PH1              0.09    0.12           0.11           0.06
 ===========================  ======  =============  =============  =============
 
 The margins at the two extreme corners are 13 to 54 ps, so a change of any phase load needs this run again. With PD high every phase stays below 0.1 mV and the generator, the four bootstrapped switches and the sampling network draw less than 1 uA while CLK keeps running.
+
+Hold past the next stage's sampling
+-----------------------------------
+
+The flip switches opened as soon as PH2 fell, 0.09 to 0.24 ns after the CLK rise, and the held output then started to move (5.8 mV at 0.3 ns at tt). A next stage clocked like this block samples 0.21 to 0.36 ns after its own CLK edge, so it read a moving output. PH2 must therefore fall at least 0.5 ns after the CLK rise at every corner.
+
+The PH2 gate now takes a copy of CLK delayed by five inverters at L = 0.3 um (Mholddelay1 to Mholddelay5) in series with CLK in its pull-down (Mnor2_n4) and in parallel in its pull-up (Mnor2_p4). Only the falling edge of PH2 is delayed, so the hold starts as before. PH1 and PH1E wait for PH2 through the non-overlap chain, so they rise later by the same amount and the track phase is about 1 ns shorter, which the tracking row does not feel.
+
+With the real phase loads of the whole circuit the PH1-to-PH2 non-overlap then read 0.297 ns at ff_cold, below the 0.3 ns of the phase plan. Mgap11_n, which pulls late1 down when PH1B rises, now has L = 0.7 um, which adds about 70 ps there. The func bench prints every phase edge from the whole circuit, and rows hold the PH2 fall, both non-overlaps and the PH1E lead at every corner. At ff_cold (schematic, ``signoff sim signoff/hastyhold.toml func --corner ff_cold``) PH2 falls 0.58 ns after the CLK rise, the non-overlaps are 0.34 and 0.36 ns, the PH1E lead is 0.22 ns and the held output moves 9 uV in the 0.5 ns after the rise. The table above is from the first cut and is kept for its comparison of the corners.
