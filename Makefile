@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := hh_bootsw hh_sampnet hh_ota hh_cmfb hh_bias hh_clkgen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lut size test typical signoff clean
+.PHONY: all setup netlist lut size test typical signoff crossings clean
 
 all: netlist size
 
@@ -49,6 +49,17 @@ typical: setup netlist
 
 signoff: setup netlist
 	signoff run signoff/hastyhold.toml
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSINGS := ff_hot_low_rclow ff_hot_low_rchigh ss_hot_rclow ff_cold_rchigh
+CROSSING_BENCHES := func ota loop stress
+
+crossings: setup netlist
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $$corner"; \
+		signoff sim signoff/crossings/hastyhold.toml $$bench --corner $$corner | tee -a build/crossings.log || exit 1; \
+	done; done
 
 clean:
 	rm -rf build
