@@ -55,11 +55,12 @@ CROSSINGS := ff_hot_low_rclow ff_hot_low_rchigh ss_hot_rclow ff_cold_rchigh
 CROSSING_BENCHES := func ota loop stress
 
 crossings: setup netlist
-	@mkdir -p build
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench at $$corner"; \
-		signoff sim signoff/crossings/hastyhold.toml $$bench --corner $$corner | tee -a build/crossings.log || exit 1; \
-	done; done
+		signoff sim signoff/crossings/hastyhold.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
