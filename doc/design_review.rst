@@ -79,6 +79,11 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - serious
      - hh_clkgen holds PH2 until a delayed copy of CLK has risen too (five inverters at L = 0.3 um into a series NMOS of the PH2 gate), so PH2 falls 0.58 ns or more after the CLK rise, and the PH1 side of the non-overlap was slowed to keep 0.3 ns at ff. Every reader takes each held value 0.5 ns after the CLK rise. The benches' input steps moved into mid-track, 5 ns after the rise, because a 0.5 V step in 0.1 ns at the read instant fed 0.1 mV through the open input switches.
      - Rows hold_end (func.hold_end_mv, at most 0.1 mV), ph2_after_clock (at least 0.5 ns), nonoverlap_rise, nonoverlap_fall (at least 0.3 ns) and ph1e_lead (at least 0.2 ns) at every corner, from the func bench with the real phase loads. ``tests/test_measure.py`` checks the read instant, the hold-end change and the phase edges, early edges reading negative.
+   * - C3
+     - At ff_cold the flip switch's bootstrap bottom plate was lifted through Mclamp before Mtop joined the top plate to the gate, so Mtop, Mcharge and Mpullup saw 2.27 V and Mstart 2.22 V at every turn-on.
+     - serious
+     - Mclamp is gone. Mkeep holds the bottom plate at VSS through the node release until Msense sees the gate up, and only then does Minput carry the bottom plate to IN. Mtop is narrower (5 um) to limit the dip, and Mprotect and Moff are resized so guard falls no faster than the gate. The cell has 13 transistors and one MIM.
+     - Row bootstrap_stress (stress.vmax_v, at most 2.08 V) at every corner, from a whole-circuit run at full scale that reads every device's gate-source, gate-drain, drain-source and off-state gate-bulk voltage. ``tests/test_stress.py`` checks the reader, and its device table against the netlist.
    * - C6
      - The settle reader compared each stretched hold only with its own later value, so a stuck output gave err_mv = 0.
      - serious
