@@ -1,4 +1,4 @@
-"""Frozen-hold figures: loop gain, phase margin and noise"""
+"""Frozen-hold figures: OTA gain, loop gain, phase margin and noise"""
 
 import argparse
 import glob
@@ -8,9 +8,18 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, read_table
+from measure import MeasureError, crossings, read_table
 
 HOLD_LIMIT = 10e-3
+SETTLE_LIMIT = 1e-3
+# Hold-phase common mode is averaged from 3.95 to 23.95 ns after each CLK fall, as func takes it,
+# and the reset level over the last 2.5 ns of track before that fall
+HOLD_WINDOW = (3.95e-9, 23.95e-9)
+RESET_WINDOW = (-3.0e-9, -0.5e-9)
+GAIN_FREQUENCY = 10.0
+COMMON_MODE_LOOPS = ["cm_first", "cm_out"]
+COMMON_MODE_RECORD = ["time", "clk", "xp", "xn"]
+GAIN_RECORD = ["frequency", "outr", "outi", "inr", "ini"]
 BOLTZMANN = 1.380649e-23
 NOISE_KEYS = ["onoise_total", "beta", "cs_p", "cs_n", "temperature_c"]
 VOLTAGE_RUN = ["frequency", "v1r", "v1i", "i1r", "i1i"]
@@ -68,12 +77,11 @@ def read_loop(base):
     return voltage["frequency"], loop_gain(v1, i1, v2, i2)
 
 
-def check_holds(path, limit=HOLD_LIMIT):
-    """Worst difference between the frozen operating point and the transient it came from."""
+def read_holds(path):
+    """Node, transient voltage and frozen operating point from each line of PATH."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    worst, worst_node = 0.0, None
-    rows = 0
+    holds = {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
@@ -85,16 +93,104 @@ def check_holds(path, limit=HOLD_LIMIT):
                 transient, operating = float(fields[1]), float(fields[2])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
-            difference = abs(operating - transient)
-            print(f"hold {fields[0]:32s} transient {transient:9.5f} V  operating point {operating:9.5f} V")
-            rows += 1
-            if difference >= worst:
-                worst, worst_node = difference, fields[0]
-    if not rows:
+            if not (math.isfinite(transient) and math.isfinite(operating)):
+                raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()}")
+            holds[fields[0]] = (transient, operating)
+    if not holds:
         raise MeasureError(f"{path}: no nodes")
+    return holds
+
+
+def check_holds(path, limit=HOLD_LIMIT):
+    """Worst difference between the frozen operating point and the transient it came from."""
+    worst, worst_node = 0.0, None
+    for node, (transient, operating) in read_holds(path).items():
+        difference = abs(operating - transient)
+        print(f"hold {node:32s} transient {transient:9.5f} V  operating point {operating:9.5f} V")
+        if difference >= worst:
+            worst, worst_node = difference, node
     if worst > limit:
         raise MeasureError(f"operating point of {worst_node} is {worst * 1e3:.1f} mV from the transient")
     return worst, worst_node
+
+
+def frozen_common_mode(path):
+    """Summing-node common mode of the frozen operating point."""
+    holds = read_holds(path)
+    missing = [node for node in ("xp", "xn") if node not in holds]
+    if missing:
+        raise MeasureError(f"{path}: no {missing}")
+    return 0.5 * (holds["xp"][1] + holds["xn"][1])
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few points from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    span, level = time[inside], value[inside]
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span))
+    return float(area / (span[-1] - span[0]))
+
+
+def hold_common_modes(path):
+    """Summing-node common mode (XP + XN) / 2 at the end of each track and in each hold.
+
+    Returns two lists, the reset levels and the hold levels, for every CLK fall whose hold
+    window the record holds.
+    """
+    table = read_table(path, COMMON_MODE_RECORD)
+    time, clock = table["time"], table["clk"]
+    common = 0.5 * (table["xp"] + table["xn"])
+    threshold = 0.5 * (clock.max() + clock.min())
+    falls = crossings(time, clock, threshold, rising=False)
+    rises = crossings(time, clock, threshold, rising=True)
+    resets, holds = [], []
+    for fall in falls:
+        stop = fall + HOLD_WINDOW[1]
+        if stop > time[-1]:
+            break
+        if np.any((rises > fall) & (rises < stop)):
+            raise MeasureError(f"hold from {fall * 1e9:.2f} ns ends inside its averaging window")
+        if np.any((rises > fall + RESET_WINDOW[0]) & (rises < fall)) or fall + RESET_WINDOW[0] < time[0]:
+            raise MeasureError(f"track before {fall * 1e9:.2f} ns is shorter than its averaging window")
+        resets.append(window_mean(time, common, fall + RESET_WINDOW[0], fall + RESET_WINDOW[1]))
+        holds.append(window_mean(time, common, fall + HOLD_WINDOW[0], stop))
+    if len(holds) < 3:
+        raise MeasureError(f"{path}: {len(holds)} holds, need at least 3")
+    return resets, holds
+
+
+def common_mode_figures(directory, suffix=""):
+    """Print the summing-node common mode of each track and hold; fail unless the last two holds agree."""
+    resets, holds = hold_common_modes(os.path.join(directory, f"cm{suffix}.txt"))
+    for number, (reset, hold) in enumerate(zip(resets, holds), start=1):
+        print(f"cycle {number}: summing-node common mode {reset:.5f} V at the end of track, {hold:.5f} V in hold")
+    drift = abs(holds[-1] - holds[-2])
+    spread = max(abs(hold - holds[-1]) for hold in holds[2:])
+    reset_spread = max(abs(reset - resets[-1]) for reset in resets[2:])
+    frozen = frozen_common_mode(os.path.join(directory, f"holds{suffix}.txt"))
+    print(f"xcm_hold{suffix}_v = {holds[-1]:.6g}")
+    print(f"xcm_frozen{suffix}_v = {frozen:.6g}")
+    print(f"xcm_drift{suffix}_mv = {drift * 1e3:.6g}")
+    print(f"xcm_spread{suffix}_mv = {spread * 1e3:.6g}")
+    print(f"xcm_reset_spread{suffix}_mv = {reset_spread * 1e3:.6g}")
+    if drift > SETTLE_LIMIT:
+        raise MeasureError(f"hold common mode moved {drift * 1e3:.2f} mV between the last two holds: not settled")
+    return holds
+
+
+def open_loop_gain(path, frequency=GAIN_FREQUENCY):
+    """|differential output / differential summing-node voltage| at FREQUENCY, in dB."""
+    table = read_table(path, GAIN_RECORD)
+    frequencies = table["frequency"]
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{path}: {frequency} Hz is outside {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz")
+    output = np.abs(table["outr"] + 1j * table["outi"])
+    summing = np.abs(table["inr"] + 1j * table["ini"])
+    if np.any(summing <= 0):
+        raise MeasureError(f"{path}: no summing-node signal")
+    gain_db = 20 * np.log10(output / summing)
+    return float(np.interp(math.log10(frequency), np.log10(frequencies), gain_db))
 
 
 def read_values(path, keys):
@@ -133,18 +229,18 @@ def loop_figures(directory):
     print(f"ugf_dm_mhz = {unity / 1e6:.6g}")
     print(f"pm_dm_deg = {margin:.6g}")
 
-    common = sorted(glob.glob(os.path.join(directory, "loop_cm*_v.txt")))
-    if not common:
-        raise MeasureError("no common-mode loop record")
-    margins = []
-    for path in common:
-        base = path[:-len("_v.txt")]
-        name = os.path.basename(base)[len("loop_"):]
-        margin, unity = phase_margin(*read_loop(base))
+    margins = {}
+    for name in COMMON_MODE_LOOPS:
+        frequency, gain = read_loop(os.path.join(directory, f"loop_{name}"))
+        margin, unity = phase_margin(frequency, gain)
+        print(f"t_{name}_1khz = {abs(np.interp(3.0, np.log10(frequency), np.abs(gain))):.6g}")
         print(f"ugf_{name}_mhz = {unity / 1e6:.6g}")
-        print(f"pm_{name}_each_deg = {margin:.6g}")
-        margins.append(margin)
-    print(f"pm_cm_deg = {min(margins):.6g}")
+        print(f"pm_{name}_deg = {margin:.6g}")
+        margins[name] = margin
+    worst = min(margins, key=margins.get)
+    print(f"worst common-mode loop: {worst}")
+    print(f"pm_cm_deg = {margins[worst]:.6g}")
+    return margins[worst]
 
 
 def noise_figures(directory):
@@ -157,16 +253,33 @@ def noise_figures(directory):
     print(f"vn_uv = {total * 1e6:.6g}")
 
 
+def gain_figures(directory):
+    """OTA gain holding each full-scale polarity; a0_db is the lower."""
+    gains = {}
+    for polarity in ("pos", "neg"):
+        print(f"frozen: {polarity} full-scale hold")
+        check_holds(os.path.join(directory, f"holds_{polarity}.txt"))
+        common_mode_figures(directory, f"_{polarity}")
+        gains[polarity] = open_loop_gain(os.path.join(directory, f"gain_{polarity}.txt"))
+        print(f"a0_{polarity}_db = {gains[polarity]:.6g}")
+    print(f"a0_db = {min(gains.values()):.6g}")
+    return min(gains.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="hastyhold frozen-hold figures")
-    parser.add_argument("figures", choices=["loop", "noise"])
+    parser.add_argument("figures", choices=["gain", "loop", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
     print(f"frozen: {args.figures} figures from {args.dir}")
     try:
+        if args.figures == "gain":
+            gain_figures(args.dir)
+            return 0
         worst, node = check_holds(os.path.join(args.dir, "holds.txt"))
         print(f"hold_dev_mv = {worst * 1e3:.6g}")
+        common_mode_figures(args.dir)
         if args.figures == "loop":
             loop_figures(args.dir)
         else:

@@ -1,12 +1,13 @@
 * hastyhold track-and-hold
 
 .subckt hastyhold VDD VSS INP INN OUTP OUTN CLK IREF PD
-xbody VDD VSS INP INN OUTP OUTN OUTP OUTN CLK IREF PD hh_body
+xbody VDD VSS INP INN OUTP OUTN OUTP OUTN FP FN FP FN CLK IREF PD hh_body
 .ends hastyhold
 
-* The OTA outputs are ports of their own (OTAP, OTAN) so that the loop bench can
-* break the hold and common-mode loops there. In hastyhold they are the outputs.
-.subckt hh_body VDD VSS INP INN OUTP OUTN OTAP OTAN CLK IREF PD
+* The OTA outputs (OTAP, OTAN) and the first-stage outputs (FP, FN against the
+* second-stage gates GATEP, GATEN) are ports of their own so that the loop bench
+* can break the hold and common-mode loops there. In hastyhold each pair is tied.
+.subckt hh_body VDD VSS INP INN OUTP OUTN OTAP OTAN FP FN GATEP GATEN CLK IREF PD
 
 * phases
 xclock VDD VSS CLK PD PH1 PH1B PH1E PH1EB PH2 PH2B PDB hh_clkgen
@@ -18,7 +19,7 @@ xbias VDD VSS IREF PD VBP VBPC VBNC VBN VCMO1 VCMX VOCM VCMB hh_bias
 xcore VDD VSS INP INN OUTP OUTN XP XN VCMX PH1 PH1B PH1E PH1EB PH2 PH2B hh_core
 
 * amplifier and its common-mode loop
-xota VDD VSS XP XN OTAP OTAN VCMFB VCMO1 VBP VBPC VBNC VBN PH1 PH1B PD PDB hh_ota
+xota VDD VSS XP XN OTAP OTAN VCMFB VCMO1 VBP VBPC VBNC VBN PH1 PH1B PD PDB FP FN GATEP GATEN hh_ota
 xcmfb VDD VSS OUTP OUTN VOCM VCMB VCMFB PH1 PH1B PH2 PH2B PD PDB hh_cmfb
 
 * estimated wire loads outside the core

@@ -211,16 +211,16 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 710 0 0 {name=l59 sig_type=std_logic lab=CMXS}
-C {lab_pin.sym} 280 740 2 0 {name=l60 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 320 770 0 0 {name=l61 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 280 740 2 0 {name=l60 sig_type=std_logic lab=CMXR}
+C {lab_pin.sym} 320 770 0 0 {name=l61 sig_type=std_logic lab=CMXR}
 C {lab_pin.sym} 320 740 0 0 {name=l62 sig_type=std_logic lab=CMXS}
-T {Minput density} 220 810 0 0 0.2 0.2 {}
+T {Minput density, CMXR is the buffer's target} 220 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 740 0 0 {name=Rcmxsink
 L=41
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 710 0 0 {name=l65 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 820 710 0 0 {name=l65 sig_type=std_logic lab=CMXR}
 C {lab_pin.sym} 820 770 0 0 {name=l66 sig_type=std_logic lab=CMXB}
 C {lab_pin.sym} 800 740 2 0 {name=l67 sig_type=std_logic lab=VSS}
 T {current follows VCMX so the tail drop grows with VDD and cancels the hold CM shift} 740 810 0 0 0.2 0.2 {}
@@ -328,14 +328,14 @@ C {lab_pin.sym} 1360 1090 0 0 {name=l100 sig_type=std_logic lab=BNCS}
 C {lab_pin.sym} 1360 1060 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {Mncasc density} 1260 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1860 1060 0 0 {name=Rbnc
-L=40
+L=55
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1860 1030 0 0 {name=l104 sig_type=std_logic lab=BNCS}
 C {lab_pin.sym} 1860 1090 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 1060 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {Mload drain voltage} 1780 1130 0 0 0.2 0.2 {}
+T {Mload drain voltage, 90 mV over vdsat at ff, 85 C, 1.62 V} 1780 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 1060 0 0 {name=Msrc_cmo1
 W=42.2
 L=0.5
@@ -593,3 +593,102 @@ C {lab_pin.sym} 1880 1990 0 0 {name=l184 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1840 2020 2 0 {name=l185 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1880 2050 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 2020 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2340 0 0 {name=Mbuftail
+W=168.75
+L=0.5
+nf=15
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2310 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 2340 2 0 {name=l189 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 2370 0 0 {name=l190 sig_type=std_logic lab=BUFT}
+C {lab_pin.sym} 320 2340 0 0 {name=l191 sig_type=std_logic lab=VDD}
+T {150 uA, Mbpdiode density} 220 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 2340 0 0 {name=Mbufin_a
+W=120
+L=1
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 840 2310 0 0 {name=l192 sig_type=std_logic lab=BUFT}
+C {lab_pin.sym} 800 2340 2 0 {name=l193 sig_type=std_logic lab=CMXR}
+C {lab_pin.sym} 840 2370 0 0 {name=l194 sig_type=std_logic lab=BUFD}
+C {lab_pin.sym} 840 2340 0 0 {name=l195 sig_type=std_logic lab=BUFT}
+T {low threshold for headroom at ss, -40 C, long for a small offset} 740 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2340 0 0 {name=Mbufin_b
+W=120
+L=1
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 2310 0 0 {name=l196 sig_type=std_logic lab=BUFT}
+C {lab_pin.sym} 1320 2340 2 0 {name=l197 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 1360 2370 0 0 {name=l198 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 1360 2340 0 0 {name=l199 sig_type=std_logic lab=BUFT}
+T {unity-gain feedback} 1260 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 2340 0 0 {name=Mbufload_d
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1880 2310 0 0 {name=l200 sig_type=std_logic lab=BUFD}
+C {lab_pin.sym} 1840 2340 2 0 {name=l201 sig_type=std_logic lab=BUFD}
+C {lab_pin.sym} 1880 2370 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 2340 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {low threshold leaves the pair its drain voltage} 1780 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 2340 0 0 {name=Mbufload_o
+W=42
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 2310 0 0 {name=l204 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 2360 2340 2 0 {name=l205 sig_type=std_logic lab=BUFD}
+C {lab_pin.sym} 2400 2370 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 2340 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {5 % wider, cancels most of the offset from its lower drain voltage} 2300 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2660 0 0 {name=Cvcmx model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 2630 0 0 {name=l208 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 300 2690 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {takes the first charge of the summing nodes in each track} 220 2730 0 0 0.2 0.2 {}

@@ -21,6 +21,11 @@ C {ipin.sym} 0 480 0 0 {name=p13 lab=PH1}
 C {ipin.sym} 0 520 0 0 {name=p14 lab=PH1B}
 C {ipin.sym} 0 560 0 0 {name=p15 lab=PD}
 C {ipin.sym} 0 600 0 0 {name=p16 lab=PDB}
+C {opin.sym} 0 640 0 0 {name=p17 lab=FP}
+C {opin.sym} 0 680 0 0 {name=p18 lab=FN}
+C {ipin.sym} 0 720 0 0 {name=p19 lab=GATEP}
+C {ipin.sym} 0 760 0 0 {name=p20 lab=GATEN}
+T {FP, FN and GATEP, GATEN are joined in hastyhold; the loop bench breaks the first-stage CM loop between them} 0 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=Mtail
 W=739.2
 L=0.5
@@ -207,7 +212,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2400 390 0 0 {name=l55 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2360 420 2 0 {name=l56 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 2360 420 2 0 {name=l56 sig_type=std_logic lab=GATEP}
 C {lab_pin.sym} 2400 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 420 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {gm2 sets the second pole} 2300 490 0 0 0.2 0.2 {}
@@ -268,7 +273,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1880 710 0 0 {name=l77 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1840 740 2 0 {name=l78 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1840 740 2 0 {name=l78 sig_type=std_logic lab=GATEN}
 C {lab_pin.sym} 1880 770 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 740 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {gm2 sets the second pole} 1780 810 0 0 0.2 0.2 {}
@@ -329,7 +334,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1360 1030 0 0 {name=l99 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 1320 1060 2 0 {name=l100 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1320 1060 2 0 {name=l100 sig_type=std_logic lab=GATEP}
 C {lab_pin.sym} 1360 1090 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 1060 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {Mdrive density, senses the FP and FN mean} 1260 1130 0 0 0.2 0.2 {}
@@ -348,7 +353,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1880 1030 0 0 {name=l105 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 1840 1060 2 0 {name=l106 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1840 1060 2 0 {name=l106 sig_type=std_logic lab=GATEN}
 C {lab_pin.sym} 1880 1090 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 1060 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {Mdrive density} 1780 1130 0 0 0.2 0.2 {}
@@ -561,9 +566,9 @@ C {lab_pin.sym} 2400 1730 0 0 {name=l172 sig_type=std_logic lab=RZG}
 C {lab_pin.sym} 2400 1700 0 0 {name=l173 sig_type=std_logic lab=RZS}
 T {overdrive copied by Mnull} 2300 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2020 0 0 {name=Mrzsink
-W=8
+W=64
 L=1
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -575,10 +580,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 1990 0 0 {name=l176 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 280 2020 2 0 {name=l177 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 280 2020 2 0 {name=l177 sig_type=std_logic lab=RZN}
 C {lab_pin.sym} 320 2050 0 0 {name=l178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2020 0 0 {name=l179 sig_type=std_logic lab=VSS}
-T {twice the reference current} 220 2090 0 0 0.2 0.2 {}
+T {40 uA at one eighth of the VBN density, low vdsat under RZG} 220 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 2020 0 0 {name=Mequal_n
 W=10
 L=0.15
@@ -698,3 +703,60 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 2340 0 0 {name=Cload_n model=cap_mim_m3_1
 C {lab_pin.sym} 1860 2310 0 0 {name=l217 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1860 2370 0 0 {name=l218 sig_type=std_logic lab=VSS}
 T {output-stage noise falls as 1/CL} 1780 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2660 0 0 {name=Mrzsinksource
+W=11.25
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 2630 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 2660 2 0 {name=l220 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 2690 0 0 {name=l221 sig_type=std_logic lab=RZN}
+C {lab_pin.sym} 320 2660 0 0 {name=l222 sig_type=std_logic lab=VDD}
+T {10 uA} 220 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2660 0 0 {name=Mrzsinkdiode
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 840 2630 0 0 {name=l223 sig_type=std_logic lab=RZX}
+C {lab_pin.sym} 800 2660 2 0 {name=l224 sig_type=std_logic lab=RZN}
+C {lab_pin.sym} 840 2690 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 2660 0 0 {name=l226 sig_type=std_logic lab=VSS}
+T {one eighth of the VBN density} 740 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 2660 0 0 {name=Mrzsinklevel
+W=40
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 2630 0 0 {name=l227 sig_type=std_logic lab=RZN}
+C {lab_pin.sym} 1320 2660 2 0 {name=l228 sig_type=std_logic lab=RZN}
+C {lab_pin.sym} 1360 2690 0 0 {name=l229 sig_type=std_logic lab=RZX}
+C {lab_pin.sym} 1360 2660 0 0 {name=l230 sig_type=std_logic lab=VSS}
+T {low threshold, holds Mrzsinkdiode near the drain voltage of Mrzsink} 1260 2730 0 0 0.2 0.2 {}

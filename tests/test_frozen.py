@@ -113,3 +113,111 @@ def test_noise_values_incomplete_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         frozen.read_values(str(path), frozen.NOISE_KEYS)
+
+
+def test_frozen_common_mode_is_the_mean_of_both_sides():
+    # operating points 0.2907 V and 0.2895 V
+    assert frozen.frozen_common_mode(os.path.join(CASES, "holds_frozen.txt")) == pytest.approx(0.2901, abs=1e-6)
+
+
+def test_frozen_common_mode_needs_both_sides():
+    with pytest.raises(MeasureError):
+        frozen.frozen_common_mode(os.path.join(CASES, "holds_good.txt"))
+
+
+def test_hold_common_modes_known_levels():
+    # XP and XN sit 5 mV either side of the common mode; each hold opens with a 50 mV step and the
+    # last one droops 20 mV after its window, both outside the windows
+    resets, holds = frozen.hold_common_modes(os.path.join(CASES, "hold_cm_settled.txt"))
+    assert holds == pytest.approx([0.300, 0.290, 0.2905, 0.2903, 0.2902, 0.2901], abs=1e-6)
+    assert resets == pytest.approx([0.42, 0.41, 0.4101, 0.41, 0.41, 0.41], abs=1e-6)
+
+
+def test_settled_record_prints_its_figures(tmp_path, capsys):
+    shutil.copy(os.path.join(CASES, "hold_cm_settled.txt"), tmp_path / "cm.txt")
+    shutil.copy(os.path.join(CASES, "holds_frozen.txt"), tmp_path / "holds.txt")
+    frozen.common_mode_figures(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "xcm_hold_v = 0.2901" in printed
+    assert "xcm_frozen_v = 0.2901" in printed
+    assert "xcm_drift_mv = 0.1" in printed
+    assert "xcm_spread_mv = 0.4" in printed
+    assert "xcm_reset_spread_mv = 0.1" in printed
+
+
+def test_unsettled_record_fails(tmp_path):
+    # the fifth hold is 2.1 mV above the sixth
+    shutil.copy(os.path.join(CASES, "hold_cm_drifting.txt"), tmp_path / "cm.txt")
+    shutil.copy(os.path.join(CASES, "holds_frozen.txt"), tmp_path / "holds.txt")
+    with pytest.raises(MeasureError, match="not settled"):
+        frozen.common_mode_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "no_such_record.txt"])
+def test_bad_common_mode_record_fails(name):
+    with pytest.raises(MeasureError):
+        frozen.hold_common_modes(os.path.join(CASES, name))
+
+
+def test_short_common_mode_record_fails(tmp_path):
+    lines = open(os.path.join(CASES, "hold_cm_settled.txt")).read().splitlines()
+    # keep 120 ns: two holds with their windows
+    (tmp_path / "cm.txt").write_text("\n".join(lines[:241]) + "\n")
+    with pytest.raises(MeasureError, match="need at least 3"):
+        frozen.hold_common_modes(str(tmp_path / "cm.txt"))
+
+
+def copy_loop(directory, case, name):
+    for side in ("v", "i"):
+        shutil.copy(os.path.join(CASES, f"{case}_{side}.txt"), directory / f"loop_{name}_{side}.txt")
+
+
+@pytest.mark.parametrize("first, output", [("loop_margin_52", "loop_margin_76"), ("loop_margin_76", "loop_margin_52")])
+def test_common_mode_margin_is_the_worst_loop(tmp_path, capsys, first, output):
+    # two-pole loops 1e4 / ((1 + jf / 1 kHz)(1 + jf / p2)): p2 = 10 MHz gives 51.83 deg at 7.86 MHz,
+    # p2 = 40 MHz gives 76.35 deg at 9.72 MHz
+    copy_loop(tmp_path, "loop_margin_76", "dm")
+    copy_loop(tmp_path, first, "cm_first")
+    copy_loop(tmp_path, output, "cm_out")
+    worst = frozen.loop_figures(str(tmp_path))
+    assert worst == pytest.approx(51.83, abs=0.2)
+    printed = capsys.readouterr().out
+    assert "pm_dm_deg = 76.3" in printed
+    assert "pm_cm_deg = 51.8" in printed
+    assert f"worst common-mode loop: {'cm_first' if first == 'loop_margin_52' else 'cm_out'}" in printed
+
+
+def test_missing_first_stage_loop_fails(tmp_path):
+    copy_loop(tmp_path, "loop_margin_76", "dm")
+    copy_loop(tmp_path, "loop_margin_76", "cm_out")
+    with pytest.raises(MeasureError):
+        frozen.loop_figures(str(tmp_path))
+
+
+def test_open_loop_gain_known_value():
+    # one pole at 20 kHz under 75 dB: 75 - 10 log10(1 + (10 / 20e3)^2) = 74.999999 dB at 10 Hz
+    assert frozen.open_loop_gain(os.path.join(CASES, "gain_75db.txt")) == pytest.approx(75.0, abs=0.01)
+
+
+@pytest.mark.parametrize("positive, negative", [("gain_75db", "gain_72db"), ("gain_72db", "gain_75db")])
+def test_gain_is_the_lower_polarity(tmp_path, capsys, positive, negative):
+    for polarity, case in (("pos", positive), ("neg", negative)):
+        shutil.copy(os.path.join(CASES, f"{case}.txt"), tmp_path / f"gain_{polarity}.txt")
+        shutil.copy(os.path.join(CASES, "hold_cm_settled.txt"), tmp_path / f"cm_{polarity}.txt")
+        shutil.copy(os.path.join(CASES, "holds_frozen.txt"), tmp_path / f"holds_{polarity}.txt")
+    assert frozen.gain_figures(str(tmp_path)) == pytest.approx(72.0, abs=0.01)
+    assert "a0_db = 72" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_small.txt", "no_such_gain.txt"])
+def test_bad_gain_record_fails(name):
+    with pytest.raises(MeasureError):
+        frozen.open_loop_gain(os.path.join(CASES, name))
+
+
+def test_gain_fails_without_the_negative_hold(tmp_path):
+    shutil.copy(os.path.join(CASES, "gain_75db.txt"), tmp_path / "gain_pos.txt")
+    shutil.copy(os.path.join(CASES, "hold_cm_settled.txt"), tmp_path / "cm_pos.txt")
+    shutil.copy(os.path.join(CASES, "holds_frozen.txt"), tmp_path / "holds_pos.txt")
+    with pytest.raises(MeasureError):
+        frozen.gain_figures(str(tmp_path))
