@@ -8,4 +8,36 @@ The diode is now cascoded by Mloadcasc at the Mncasc density, and Mcmsource feed
 Probing the loop in the frozen hold
 -----------------------------------
 
-A double-injection probe was tried between the load-bias node (LG) and the Mload gates, in the frozen-hold bench at tt. With the summing nodes held at DC, a 1 mV DC step at the break reads a loop gain of +434. In the AC analysis, where XP and XN float as they do in hold, it reads -5.9 at 1 kHz, crossing one at 12 MHz. A transient step of 2 mV at the same break, at the end of a 100 ns hold, gives the same sign (-5.1) and settles without oscillation. The probe therefore sees a second path through the floating summing-node common mode, and its reading is not a phase margin of the first-stage loop alone. The probe was taken out again, and the first-stage loop stays unprobed in the loop bench until that path is understood.
+A double-injection probe between the load-bias node (LG) and the Mload gates was tried first, in the frozen-hold bench at tt. It read -5.9 at 1 kHz with the summing nodes floating, because with LG open the loop through the summing-node common mode is positive feedback. That break is not a margin of the first-stage loop.
+
+hh_ota now brings out the cascode drains (FP, FN) and the second-stage gates (GATEP, GATEN, which drive Mdrive and Msense) as separate ports, and hastyhold joins them. The loop bench breaks the first-stage loop there with an in-phase probe (vprobe_fp, vprobe_fn, iprobe_fp, iprobe_fn in ``benches/frozen_hold.spice``), next to the output common-mode loop at OTAP and OTAN. ``loop.pm_cm_deg`` is the worse of the two, and each is printed (``pm_cm_first_deg``, ``pm_cm_out_deg``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First-stage loop at 1 kHz
+     - pm_cm_first_deg
+     - pm_cm_out_deg
+   * - tt
+     - 577
+     - 101.6
+     - 102.4
+   * - ss_hot
+     - 246
+     - 102.6
+     - 103.5
+   * - ss_cold
+     - 1015
+     - 97.4
+     - 101.2
+   * - ff_cold
+     - 1147
+     - 99.0
+     - 101.4
+   * - ff, 85 C, 1.62 V
+     - 258
+     - 102.6
+     - 103.3
+
+The first-stage loop is the worse one at every corner.
