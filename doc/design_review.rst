@@ -23,7 +23,7 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - A telescopic first stage with a fixed tail and fixed loads has an undefined output common mode, and driving it from the non-inverting SC CMFB would close the common-mode loop with positive feedback.
      - serious
      - VCMFB sets the second-stage PMOS current sources. The first stage has its own continuous-time common-mode loop to VCMO1. OUTP falls when XP rises.
-     - The loop bench breaks the output common-mode loop at the OTA outputs and prints its phase margin as loop.pm_cm_deg. The first-stage loop is not probed in that bench yet (listed in ``signoff/pending``).
+     - The loop bench breaks the output common-mode loop at the OTA outputs and the first-stage loop at the first-stage outputs, and loop.pm_cm_deg is the worse of the two (case C5).
    * - DR3
      - With the clocks frozen in hold, XP, XN, VCMFB and the CMFB sense nodes have no DC path, so an AC or noise analysis would describe a mis-biased amplifier.
      - serious
@@ -79,11 +79,26 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - serious
      - hh_clkgen holds PH2 until a delayed copy of CLK has risen too (five inverters at L = 0.3 um into a series NMOS of the PH2 gate), so PH2 falls 0.58 ns or more after the CLK rise, and the PH1 side of the non-overlap was slowed to keep 0.3 ns at ff. Every reader takes each held value 0.5 ns after the CLK rise. The benches' input steps moved into mid-track, 5 ns after the rise, because a 0.5 V step in 0.1 ns at the read instant fed 0.1 mV through the open input switches.
      - Rows hold_end (func.hold_end_mv, at most 0.1 mV), ph2_after_clock (at least 0.5 ns), nonoverlap_rise, nonoverlap_fall (at least 0.3 ns) and ph1e_lead (at least 0.2 ns) at every corner, from the func bench with the real phase loads. ``tests/test_measure.py`` checks the read instant, the hold-end change and the phase edges, early edges reading negative.
+   * - C2
+     - ota.sp read the gain with the inputs at VCMX, zero output and an ideal CMFB. In hold the summing nodes sit 70 to 90 mV lower and the output swings 0.25 V a side, where A0 was 69.6 dB at ss_hot and 66.0 dB at ff, 85 C, 1.62 V with Mload 30 mV into triode.
+     - serious
+     - Rbnc is longer, so VBNC and Mload's drain sit higher (Mload keeps 90 mV of margin at that crossing and 183 mV at ss_hot). The ota bench now freezes the whole circuit in hold, with hh_cmfb and the flip-around network in place, holding +0.5 V and then -0.5 V, and reads the lower low-frequency gain from the summing nodes to the output.
+     - Row ota_gain at every corner, and the project's own row ota_gain_fast_hot_low_supply at ff_cold with temp 85 C and 1.62 V. ``tests/test_frozen.py`` checks that the lower polarity is taken in both orders.
    * - C3
      - At ff_cold the flip switch's bootstrap bottom plate was lifted through Mclamp before Mtop joined the top plate to the gate, so Mtop, Mcharge and Mpullup saw 2.27 V and Mstart 2.22 V at every turn-on.
      - serious
      - Mclamp is gone. Mkeep holds the bottom plate at VSS through the node release until Msense sees the gate up, and only then does Minput carry the bottom plate to IN. Mtop is narrower (5 um) to limit the dip, and Mprotect and Moff are resized so guard falls no faster than the gate. The cell has 13 transistors and one MIM.
      - Row bootstrap_stress (stress.vmax_v, at most 2.08 V) at every corner, from a whole-circuit run at full scale that reads every device's gate-source, gate-drain, drain-source and off-state gate-bulk voltage. ``tests/test_stress.py`` checks the reader, and its device table against the netlist.
+   * - C4
+     - VCMX had about 24 kohm of source resistance against 2 x 1.47 pF of summing node, so the hold common mode took 9 to 16 cycles to settle, and the frozen-hold benches froze it unsettled and compared it with the same unsettled transient.
+     - serious
+     - VCMX is driven by a unity-gain buffer from the replica (low-threshold PMOS pair, 150 uA tail, 2 pF MIM), switched off by PD. The summing nodes reach VCMX within 0.05 mV at the end of every track phase from the third on. The frozen-hold benches start from an operating point taken in hold and void a run whose hold common mode moved more than 1 mV between its last two holds. Every whole-circuit bench also warms up for 12 cycles, because the output common mode needs about ten cycles at ss_cold from the benches' initial VCMFB.
+     - loop, noise and ota benches (xcm_drift_mv, with xcm_frozen_v printed beside func's xcm_hold_v). ``tests/test_frozen.py`` has a settled and a drifting hold common mode.
+   * - C5
+     - pm_cm read only the output common-mode loop. The first-stage loop, broken at its load bias, read a loop gain of -5.9 because the summing-node common mode closes a second path there.
+     - serious
+     - hh_ota brings the first-stage outputs (FP, FN) and the Mdrive and Msense gates (GATEP, GATEN) out as separate ports, tied in hastyhold. The loop bench breaks the first-stage loop there with an in-phase probe. It reads 246 to 1147 at 1 kHz and 97 to 103 degrees.
+     - Row pm_cm, now the worst of the first-stage and output common-mode loops, each printed. ``tests/test_frozen.py`` checks the worst of two unequal margins in both orders.
    * - C6
      - The settle reader compared each stretched hold only with its own later value, so a stuck output gave err_mv = 0.
      - serious
@@ -94,6 +109,11 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - moderate
      - Known answers and unequal pairs in both orders for each worst that a reader picks. func requires its 16 samples.
      - ``tests/test_measure.py`` (dev_db at 6.02 dB both ways, the larger of two unequal spurs in both orders, the worse stretched hold in both orders, func's sample count).
+   * - C8
+     - Mrzsink was in triode at ss_cold (Vds 118 mV, vdsat 149 mV), so it carried 35 uA instead of 40 uA and Rz stopped tracking 1/gm2.
+     - moderate
+     - Mrzsink is 64/1 and fed from its own 16/1 diode at 10 uA, with Mrzsinklevel holding that diode's drain near Mrzsink's. Rz gm2 now spans 1.29 to 1.73 over the corners.
+     - Row pm_hold at every corner and at the crossings (``doc/crossings.rst``).
    * - C9
      - The README did not say where the tools and the PDK come from, had no pin table, understated the sign-off time and called a project row the specification's. This table cited a test file that no longer exists.
      - minor
