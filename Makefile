@@ -3,10 +3,11 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 LEAVES := hh_bootsw hh_sampnet hh_ota hh_cmfb hh_bias hh_clkgen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lut size test typical signoff clean
+.PHONY: all setup netlist lut size test typical signoff layout layout-png clean
 
 all: netlist size
 
@@ -18,8 +19,8 @@ build/python-packages.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# netlist each leaf schematic as a subcircuit
-netlist: $(NETLISTS)
+# netlist each leaf schematic as a subcircuit, and the core with its two leaves
+netlist: $(NETLISTS) build/netlist/hh_core.spice
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -27,6 +28,23 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# core schematic for LVS and the benches: hh_core and the leaves it uses, in one file
+build/netlist/hh_core.spice: cells/hh_core.spice build/netlist/hh_bootsw.spice build/netlist/hh_sampnet.spice
+	cat build/netlist/hh_bootsw.spice build/netlist/hh_sampnet.spice cells/hh_core.spice > $@
+
+# drawn core, written as GDS by Magic in batch
+layout: build/layout/hh_core.gds
+
+build/layout/hh_core.gds: layout/hh_core.tcl
+	@mkdir -p build/layout/home
+	@rm -f $@
+	HOME=$(CURDIR)/build/layout/home magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hh_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# picture of the drawn core for the notes
+layout-png: build/layout/hh_core.gds
+	$(PYTHON_EXE) layout/hh_core_png.py build/layout/hh_core.gds doc/hh_core_layout.png
 
 # device tables and sizing
 lut: build/dsr/lut.npz

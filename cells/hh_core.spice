@@ -13,13 +13,4 @@ xflip_n VDD VSS OUTN AN PH2 PH2B hh_bootsw
 * sampling capacitors and bottom-plate switches
 xsample VDD VSS AP AN XP XN VCMX PH1E PH1EB hh_sampnet
 
-* estimated wire loads
-* The drawn core replaces this whole subcircuit with its extraction, so these
-* estimates go with it.
-cwire_ap AP VSS 15f
-cwire_an AN VSS 15f
-cwire_xp XP VSS 8f
-cwire_xn XN VSS 8f
-cwire_outp OUTP VSS 12f
-cwire_outn OUTN VSS 12f
 .ends hh_core
