@@ -57,15 +57,15 @@ size: build/dsr/sizing.csv
 build/dsr/sizing.csv: build/dsr/lut.npz dsr/*.py dsr/seeds.toml
 	$(PYTHON) -m dsr.size --lut build/dsr/lut.npz --out $@
 
-test: setup netlist size
+test: setup netlist size layout
 	$(PYTHON) -m pytest -q tests
 
 # whole track-and-hold at the typical corner, with its held samples
-typical: setup netlist
+typical: setup netlist layout
 	signoff sim signoff/hastyhold.toml func --corner tt
 	@grep -h -E "^held at|^[a-z_]+ = " build/signoff/hastyhold.sim.func/spec/func/tt/run.log build/signoff/hastyhold.sim.func/spec/func/tt/post.log
 
-signoff: setup netlist
+signoff: setup netlist layout
 	signoff run signoff/hastyhold.toml
 
 clean:

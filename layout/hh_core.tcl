@@ -34,9 +34,9 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Devices from the kit's generators. A MOSFET is placed by its guard ring's
 # left and bottom centre lines; w is the width of one finger.
-proc mos {name model wf nf xl yb args} {
+proc mos {name device wf nf xl yb args} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name w $wf l 0.15 nf $nf {*}$args
+    magic::gencell sky130::sky130_fd_pr__$device $name w $wf l 0.15 nf $nf {*}$args
     set ab [instance list abutment $name]
     set rw [expr {([lindex $ab 2] - [lindex $ab 0]) / 400.0}]
     set rh [expr {([lindex $ab 3] - [lindex $ab 1]) / 400.0}]
@@ -44,8 +44,8 @@ proc mos {name model wf nf xl yb args} {
     box values {*}$ab
     move to [iu $xl] [iu $yb]
     select clear
-    set pad [expr {$model eq "pfet" ? 0.32 : 0.275}]
-    return [dict create model $model wf $wf nf $nf x [expr {$xl + $rw}] y [expr {$yb + $rh}] \
+    set pad [expr {[string match pfet* $device] ? 0.32 : 0.275}]
+    return [dict create wf $wf nf $nf x [expr {$xl + $rw}] y [expr {$yb + $rh}] \
         rw $rw rh $rh xl $xl xr [expr {$xl + 2 * $rw}] pad $pad]
 }
 
@@ -69,7 +69,7 @@ proc strap_y {d which} {
     set wf [dict get $d wf]
     set y [dict get $d y]
     if {$wf >= 5} {
-        set lo 0.5; set hi 2.5
+        set lo 0.5; set hi [expr {$wf / 2.0 - 0.5}]
     } elseif {$wf > 1.5} {
         set lo [expr {$wf / 4.0 - 0.16}]; set hi [expr {$wf / 4.0 + 0.16}]
     } else {
@@ -121,18 +121,19 @@ proc gate {d xs} {
 # Bootstrapped switch, drawn once and placed four times
 load hh_core_switch
 
-# Devices beside the channel: name, model, finger width, fingers, gate, even stripes, odd stripes
+# Devices beside the channel: name, device, finger width, fingers, and the
+# nets of gate, even stripes, odd stripes and body
 set small {
-    Mcharge    pfet 2 2 gate VDD    top
-    Mtop       pfet 4 2 lift top    gate
-    Mpullup    pfet 1 1 gate top    lift
-    Mdischarge nfet 2 2 ONB  VSS    bottom
-    Minput     nfet 3 2 gate IN     bottom
-    Mclamp     nfet 1 1 ON   IN     bottom
-    Mstart     nfet 1 1 ON   bottom lift
-    Mhold      nfet 1 1 gate bottom lift
-    Mprotect   nfet 2 2 VDD  guard  gate
-    Moff       nfet 2 2 ONB  VSS    guard
+    Mcharge    pfet_01v8 2 2 gate VDD    top    top
+    Mtop       pfet_01v8 4 2 lift top    gate   top
+    Mpullup    pfet_01v8 1 1 gate top    lift   top
+    Mdischarge nfet_01v8 2 2 ONB  VSS    bottom VSS
+    Minput     nfet_01v8 3 2 gate IN     bottom VSS
+    Mclamp     nfet_01v8 1 1 ON   IN     bottom VSS
+    Mstart     nfet_01v8 1 1 ON   bottom lift   VSS
+    Mhold      nfet_01v8 1 1 gate bottom lift   VSS
+    Mprotect   nfet_01v8 2 2 VDD  guard  gate   VSS
+    Moff       nfet_01v8 2 2 ONB  VSS    guard  VSS
 }
 set nets {bottom gate IN top lift guard ON ONB VDD VSS}
 set i 0
@@ -143,7 +144,7 @@ foreach net $nets {
 
 # boot capacitor and switch device below the channel
 set cboot [mim Cboot 22 0 0]
-set msw [mos Mswitch nfet 6.01 8 26.8 7.41]
+set msw [mos Mswitch nfet_01v8 6.01 8 26.8 7.41]
 set in_y [strap $msw even 26.2]
 set out_y [strap $msw odd 32.6]
 via2 26.2 $in_y
@@ -166,7 +167,7 @@ set reserved {6.0 14.0 25.4 26.2}
 # Row of small devices; each device's lifts land clear of the lifts from below
 set xl 0.8
 set yb 31.9
-foreach {name model wf nf gnet even odd} $small {
+foreach {name device wf nf gnet even odd body} $small {
     set rw [expr {$nf == 1 ? 0.79 : 0.24 * $nf + 0.57}]
     set moved 1
     while {$moved} {
@@ -178,9 +179,9 @@ foreach {name model wf nf gnet even odd} $small {
             }
         }
     }
-    set body [expr {$model eq "pfet" ? "top" : "VSS"}]
-    set tie [expr {$body eq $even || $body eq $odd}]
-    set d [mos $name $model $wf $nf $xl $yb {*}[expr {$tie ? "viagr 100" : ""}]]
+    set pmos [string match pfet* $device]
+    set tie [expr {$pmos || $body eq $even || $body eq $odd}]
+    set d [mos $name $device $wf $nf $xl $yb {*}[expr {$tie ? "viagr 100" : ""}]]
     if {abs([dict get $d rw] - $rw) > 0.001} { error "$name: guard ring is [dict get $d rw] um, not $rw" }
     set xr [dict get $d xr]
 
@@ -198,10 +199,25 @@ foreach {name model wf nf gnet even odd} $small {
     vwire metal3 [expr {$xr + 0.8}] $yo $track($odd)
     via2 [expr {$xr + 0.8}] $track($odd)
 
-    # guard ring to the body net where its strap crosses the ring
-    if {$tie} { via1 $xr [expr {$body eq $even ? $ye : $yo}] }
-
-    set xl [expr {$xr + 0.8 + 1.35}]
+    # Tie the guard ring to the body net where its strap crosses the ring.
+    # An NMOS ring with neither strap on VSS is left to the substrate; a PMOS
+    # ring gets its own line to the body's track.
+    set next [expr {$xr + 0.8 + 1.35}]
+    if {$body eq $even} {
+        via1 $xr $ye
+    } elseif {$body eq $odd} {
+        via1 $xr $yo
+    } elseif {$pmos} {
+        set ytie [expr {[dict get $d y] + [dict get $d wf] / 2.0 + 0.3}]
+        set xtie [expr {$xr + 1.6}]
+        via1 $xr $ytie
+        rect metal2 [expr {$xr - 0.16}] [expr {$ytie - 0.16}] [expr {$xtie + 0.23}] [expr {$ytie + 0.16}]
+        via2 $xtie $ytie
+        vwire metal3 $xtie $ytie $track($body)
+        via2 $xtie $track($body)
+        set next [expr {$xtie + 1.35}]
+    }
+    set xl $next
 }
 set sw_right [expr {max($xl - 1.0, 33.0)}]
 
@@ -380,7 +396,7 @@ via2 [expr {$col(0) + 3.0}] $bus(VSS)
 
 # Bottom-plate switch on the array's axis, common-mode switches and
 # cancelling capacitors beside it
-set mb [mos Mbottom nfet 6 12 [expr {$axis - 3.45}] 12.6]
+set mb [mos Mbottom nfet_01v8 6 12 [expr {$axis - 3.45}] 12.6]
 set xl [dict get $mb xl]
 set xr [dict get $mb xr]
 set xp_y [strap $mb even [expr {$xl - 0.8}]]
@@ -405,7 +421,7 @@ pin XN metal4 [expr {$rg4 - 2.0}] [expr {$xp_y - 0.5}] [expr {$rg4 - 1.0}] [expr
 foreach {name side route_y xl} [list \
         Mcm_p p $xp_y [expr {$xl - 2.5 - 1.58}] \
         Mcm_n n $xp_y [expr {$xr + 2.5}]] {
-    set d [mos $name nfet 2 1 $xl 12.6]
+    set d [mos $name nfet_01v8 2 1 $xl 12.6]
     set dxr [dict get $d xr]
     set ye [strap $d even $dxr]
     via2 $dxr $ye
