@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(PYTHON)
 LEAVES := hh_bootsw hh_sampnet hh_ota hh_cmfb hh_bias hh_clkgen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lut size test typical signoff layout layout-png clean
+.PHONY: all setup netlist lut size test typical signoff crossings layout layout-png clean
 
 all: netlist size
 
@@ -67,6 +67,18 @@ typical: setup netlist layout
 
 signoff: setup netlist layout
 	signoff run signoff/hastyhold.toml
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSINGS := ff_hot_low_rclow ff_hot_low_rchigh ss_hot_rclow ff_cold_rchigh
+CROSSING_BENCHES := func ota loop stress
+
+crossings: setup netlist layout
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $$corner"; \
+		signoff sim signoff/crossings/hastyhold.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

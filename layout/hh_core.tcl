@@ -124,18 +124,20 @@ load hh_core_switch
 # Devices beside the channel: name, device, finger width, fingers, and the
 # nets of gate, even stripes, odd stripes and body
 set small {
-    Mcharge    pfet_01v8 2 2 gate VDD    top    top
-    Mtop       pfet_01v8 4 2 lift top    gate   top
-    Mpullup    pfet_01v8 1 1 gate top    lift   top
-    Mdischarge nfet_01v8 2 2 ONB  VSS    bottom VSS
-    Minput     nfet_01v8 3 2 gate IN     bottom VSS
-    Mclamp     nfet_01v8 1 1 ON   IN     bottom VSS
-    Mstart     nfet_01v8 1 1 ON   bottom lift   VSS
-    Mhold      nfet_01v8 1 1 gate bottom lift   VSS
-    Mprotect   nfet_01v8 2 2 VDD  guard  gate   VSS
-    Moff       nfet_01v8 2 2 ONB  VSS    guard  VSS
+    Mcharge    pfet_01v8 2 2 gate    VDD    top     top
+    Mtop       pfet_01v8 5 1 lift    top    gate    top
+    Mpullup    pfet_01v8 1 1 gate    top    lift    top
+    Mdischarge nfet_01v8 2 2 ONB     VSS    bottom  VSS
+    Minput     nfet_01v8 3 2 gate    IN     bottom  VSS
+    Mstart     nfet_01v8 1 1 ON      bottom lift    VSS
+    Mhold      nfet_01v8 1 1 gate    bottom lift    VSS
+    Mprotect   nfet_01v8 4 2 VDD     guard  gate    VSS
+    Moff       nfet_01v8 1 2 ONB     VSS    guard   VSS
+    Mpreset    nfet_01v8 1 1 ONB     VDD    release VSS
+    Msense     nfet_01v8 2 1 guard   VSS    release VSS
+    Mkeep      nfet_01v8 4 4 release VSS    bottom  VSS
 }
-set nets {bottom gate IN top lift guard ON ONB VDD VSS}
+set nets {bottom gate IN top lift guard release ON ONB VDD VSS}
 set i 0
 foreach net $nets {
     set track($net) [expr {23.9 + 0.8 * $i}]
@@ -166,7 +168,8 @@ set reserved {6.0 14.0 25.4 26.2}
 
 # Row of small devices; each device's lifts land clear of the lifts from below
 set xl 0.8
-set yb 31.9
+set sw_top 0
+set yb [expr {$track([lindex $nets end]) + 0.8}]
 foreach {name device wf nf gnet even odd body} $small {
     set rw [expr {$nf == 1 ? 0.79 : 0.24 * $nf + 0.57}]
     set moved 1
@@ -184,6 +187,7 @@ foreach {name device wf nf gnet even odd body} $small {
     set d [mos $name $device $wf $nf $xl $yb {*}[expr {$tie ? "viagr 100" : ""}]]
     if {abs([dict get $d rw] - $rw) > 0.001} { error "$name: guard ring is [dict get $d rw] um, not $rw" }
     set xr [dict get $d xr]
+    set sw_top [expr {max($sw_top, [dict get $d y] + [dict get $d rh] + 0.3)}]
 
     lassign [gate $d $xl] gy
     vwire metal3 $xl $gy $track($gnet)
@@ -270,7 +274,7 @@ foreach net $buses {
 
 # switches: flip below, input above; the N side is the mirror image
 set yflip 13.0
-set yinput 51.8
+set yinput [expr {$yflip + $sw_top + 1.5}]
 foreach {x y flip} [list $xsw $yflip "" $xsw $yinput "" $xsw_n $yflip h $xsw_n $yinput h] {
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     getcell hh_core_switch {*}$flip child 0 0
