@@ -61,13 +61,13 @@ Checks and results
    * - LVS
      - match
    * - Area (``hh_core.area_um2``)
-     - 18,838 um2 (211.8 x 88.9 um)
+     - 20,592 um2 (221.2 x 93.1 um)
    * - Schematic devices
-     - 61 (47 MOSFETs, 14 MIM capacitors)
+     - 69 (55 MOSFETs, 14 MIM capacitors)
    * - Drawn devices
-     - 110 MOSFET fingers, 30 MIM capacitors (16 of them dummies)
+     - 126 MOSFET fingers, 30 MIM capacitors (16 of them dummies)
    * - Wiring capacitance (``hh_core.wiring_fF``)
-     - 1,136 fF
+     - 1,232 fF
 
 Row core_input_ron reads the input switches' on-resistance from INP to AP and from INN to AN at 11 input levels from 0.65 to 1.15 V, with the bootstrap charged and 100 uA drawn from the bottom plate 14 ns before the end of a 24 ns track phase (``benches/core_ron.sp``). The bench also prints the flip, bottom-plate and common-mode switches. Figures in ohm, extracted core:
 
@@ -80,29 +80,29 @@ Row core_input_ron reads the input switches' on-resistance from INP to AP and fr
      - Bottom-plate
      - Common-mode
    * - tt
-     - 23.1
-     - 23.3
+     - 22.2
+     - 22.3
      - 19.1
      - 757
    * - ss_hot
-     - 37.3
-     - 36.9
+     - 34.6
+     - 34.3
      - 41.1
-     - 1734
+     - 1732
    * - ss_cold
-     - 28.4
-     - 28.0
-     - 37.2
-     - 1696
+     - 25.2
+     - 24.9
+     - 37.1
+     - 1688
    * - ff_cold
+     - 11.8
      - 12.0
-     - 12.2
      - 8.9
      - 401
 
-At ss_hot the schematic reads 33.7 ohm for the input switches (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds about 30 fF to each switch's gate node and 25 fF from its top node to fixed nets, which lowers the bootstrapped gate drive.
+At ss_hot the schematic reads 33.4 ohm for the input switches and 42.7 ohm for the bottom-plate path (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds wiring capacitance to each switch's gate and top nodes, which lowers the bootstrapped gate drive a little.
 
-In the whole circuit, ``signoff sim signoff/hastyhold.toml func --corner tt`` with the extracted core reads err_mv = 0.99 mV and pwr_mw = 5.92 mW. The extraction puts about 100 fF on each summing node and 120 fF on each bottom-plate node, against the 8 fF and 15 fF that the schematic's wire estimates assumed.
+In the whole circuit, ``signoff sim signoff/hastyhold.toml func --corner tt`` with the extracted core reads err_mv = 0.87 mV and pwr_mw = 5.94 mW. The extraction puts about 100 fF on each summing node and 120 fF on each bottom-plate node, against the 8 fF and 15 fF that the schematic's wire estimates assumed.
 
 Probing the extracted core
 --------------------------
@@ -114,8 +114,8 @@ The extracted core is flat. A net inside a switch is named with an underscore, a
 
    * - Schematic probe
      - Extracted core
-   * - ``v(xdut.xcore.xflip_p.gate)``, ``.top``, ``.bottom``, ``.lift``, ``.guard`` (same for ``xflip_n``, ``xinput_p``, ``xinput_n``)
-     - ``v(xdut.xcore.xflip_p_gate)``, ``_top``, ``_bottom``, ``_lift``, ``_guard``
+   * - ``v(xdut.xcore.xflip_p.gate)``, ``.top``, ``.bottom``, ``.lift``, ``.guard``, ``.release`` (same for ``xflip_n``, ``xinput_p``, ``xinput_n``, and under ``xdut.xbody.xcore``)
+     - ``v(xdut.xcore.xflip_p_gate)``, ``_top``, ``_bottom``, ``_lift``, ``_guard``, ``_release``
    * - ``v(xdut.xcore.ap)``, ``v(xdut.xcore.an)``
      - unchanged
    * - ``@m.xdut.xcore.xflip_p.xmswitch.msky130_fd_pr__nfet_01v8[gds]``
