@@ -102,7 +102,7 @@ Row core_input_ron reads the input switches' on-resistance from INP to AP and fr
 
 At ss_hot the schematic reads 33.4 ohm for the input switches and 42.7 ohm for the bottom-plate path (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds wiring capacitance to each switch's gate and top nodes, which lowers the bootstrapped gate drive a little.
 
-In the whole circuit, ``signoff sim signoff/hastyhold.toml func --corner tt`` with the extracted core reads err_mv = 0.87 mV and pwr_mw = 5.94 mW. The extraction puts about 100 fF on each summing node and 120 fF on each bottom-plate node, against the 8 fF and 15 fF that the schematic's wire estimates assumed.
+In the whole circuit, ``signoff sim signoff/hastyhold.toml func --corner tt`` with the extracted core reads err_mv = 0.87 mV and pwr_mw = 5.94 mW. The same run with ``--schematic`` (the core's schematic, which no longer holds wire estimates) reads 0.53 mV and 5.85 mW. The extraction puts about 100 fF on each summing node and 120 fF on each bottom-plate node, against the 8 fF and 15 fF that the schematic's wire estimates assumed.
 
 Probing the extracted core
 --------------------------
