@@ -11,6 +11,10 @@ import numpy as np
 from measure import MeasureError, crossings, read_table
 
 HOLD_LIMIT = 10e-3
+
+# A closed flip switch's gate sits near VDD plus its output, 2.0 V or more at 1.62 V.
+# Lower means the held name is not that gate: a misspelt inner node floats at 0 V in both runs.
+GATE_FLOOR = 1.5
 SETTLE_LIMIT = 1e-3
 # Hold-phase common mode is averaged from 3.95 to 23.95 ns after each CLK fall, as func takes it,
 # and the reset level over the last 2.5 ns of track before that fall
@@ -109,6 +113,8 @@ def check_holds(path, limit=HOLD_LIMIT):
         print(f"hold {node:32s} transient {transient:9.5f} V  operating point {operating:9.5f} V")
         if difference >= worst:
             worst, worst_node = difference, node
+        if node.startswith("gate") and transient < GATE_FLOOR:
+            raise MeasureError(f"{node} holds {transient:.3f} V, below a closed switch's gate")
     if worst > limit:
         raise MeasureError(f"operating point of {worst_node} is {worst * 1e3:.1f} mV from the transient")
     return worst, worst_node

@@ -49,15 +49,9 @@ echo "ap $tran_ap $&frozen" >> holds.txt
 let frozen = v(node_an)
 echo "an $tran_an $&frozen" >> holds.txt
 
-* closed flip switches' on-resistance at the frozen operating point
-let ron_flip_p = 1 / @m.xdut.xcore.xflip_p.xmswitch.msky130_fd_pr__nfet_01v8[gds]
-let ron_flip_n = 1 / @m.xdut.xcore.xflip_n.xmswitch.msky130_fd_pr__nfet_01v8[gds]
-echo "ron_flip_p_ohm = $&ron_flip_p"
-echo "ron_flip_n_ohm = $&ron_flip_n"
-
-* sampled capacitance from the netlist
-let cs_p = @c.xdut.xcore.xsample.xcs_p1.c1[capacitance] + @c.xdut.xcore.xsample.xcs_p2.c1[capacitance] + @c.xdut.xcore.xsample.xcs_p3.c1[capacitance] + @c.xdut.xcore.xsample.xcs_p4.c1[capacitance]
-let cs_n = @c.xdut.xcore.xsample.xcs_n1.c1[capacitance] + @c.xdut.xcore.xsample.xcs_n2.c1[capacitance] + @c.xdut.xcore.xsample.xcs_n3.c1[capacitance] + @c.xdut.xcore.xsample.xcs_n4.c1[capacitance]
+* sampled capacitance, four units a side
+let cs_p = 4 * @c.xcs_unit.c1[capacitance]
+let cs_n = 4 * @c.xcs_unit.c1[capacitance]
 let temperature_c = v(temperature)
 set cs_p = $&cs_p
 set cs_n = $&cs_n

@@ -12,8 +12,8 @@ iprobe_fp 0 gatep dc 0 ac 0
 iprobe_fn 0 gaten dc 0 ac 0
 
 * inner nodes, named here only
-* Each is reached through a 0 V source, so the decks use node_NAME. The flip switches' gate and
-* bootstrap nodes may read differently once the core comes from its extraction.
+* Each is reached through a 0 V source, so the decks use node_NAME. The core comes from its flat
+* extraction, where a net inside a switch is joined to the instance name by an underscore.
 vnode_xp node_xp xdut.xp dc 0
 vnode_xn node_xn xdut.xn dc 0
 vnode_vcmfb node_vcmfb xdut.vcmfb dc 0
@@ -22,10 +22,10 @@ vnode_vcmb node_vcmb xdut.vcmb dc 0
 vnode_vocm node_vocm xdut.vocm dc 0
 vnode_ap node_ap xdut.xcore.ap dc 0
 vnode_an node_an xdut.xcore.an dc 0
-vnode_gate_p node_gate_p xdut.xcore.xflip_p.gate dc 0
-vnode_top_p node_top_p xdut.xcore.xflip_p.top dc 0
-vnode_gate_n node_gate_n xdut.xcore.xflip_n.gate dc 0
-vnode_top_n node_top_n xdut.xcore.xflip_n.top dc 0
+vnode_gate_p node_gate_p xdut.xcore.xflip_p_gate dc 0
+vnode_top_p node_top_p xdut.xcore.xflip_p_top dc 0
+vnode_gate_n node_gate_n xdut.xcore.xflip_n_gate dc 0
+vnode_top_n node_top_n xdut.xcore.xflip_n_top dc 0
 
 * start from the settled common modes
 * For the operating point, which is taken in hold, bench-only sources hold XP and XN at VCMX and
@@ -83,3 +83,8 @@ vhold_gate_n hold_gate_n 0 dc 0
 rhold_top_n node_top_n path_top_n {open} noisy=0
 lhold_top_n path_top_n hold_top_n 1e9
 vhold_top_n hold_top_n 0 dc 0
+
+* one sampling-capacitor unit at the corner, for the kT/C term
+* The extracted core renumbers its capacitors, so Cs is taken as the schematic's four 12 x 12 um
+* units a side, which LVS holds the layout to. This unit is bench-only and connects to nothing.
+xcs_unit cs_unit 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1

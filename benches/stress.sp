@@ -29,55 +29,55 @@ set wr_vecnames
 * nets of the four bootstrapped switches
 save v(vdd) v(vss) v(inp) v(inn) v(outp) v(outn)
 save v(xdut.xbody.xcore.ap) v(xdut.xbody.xcore.an) v(xdut.xbody.ph1) v(xdut.xbody.ph1b) v(xdut.xbody.ph2) v(xdut.xbody.ph2b)
-save v(xdut.xbody.xcore.xinput_p.gate) v(xdut.xbody.xcore.xinput_p.top) v(xdut.xbody.xcore.xinput_p.bottom) v(xdut.xbody.xcore.xinput_p.lift) v(xdut.xbody.xcore.xinput_p.guard) v(xdut.xbody.xcore.xinput_p.release)
-save v(xdut.xbody.xcore.xinput_n.gate) v(xdut.xbody.xcore.xinput_n.top) v(xdut.xbody.xcore.xinput_n.bottom) v(xdut.xbody.xcore.xinput_n.lift) v(xdut.xbody.xcore.xinput_n.guard) v(xdut.xbody.xcore.xinput_n.release)
-save v(xdut.xbody.xcore.xflip_p.gate) v(xdut.xbody.xcore.xflip_p.top) v(xdut.xbody.xcore.xflip_p.bottom) v(xdut.xbody.xcore.xflip_p.lift) v(xdut.xbody.xcore.xflip_p.guard) v(xdut.xbody.xcore.xflip_p.release)
-save v(xdut.xbody.xcore.xflip_n.gate) v(xdut.xbody.xcore.xflip_n.top) v(xdut.xbody.xcore.xflip_n.bottom) v(xdut.xbody.xcore.xflip_n.lift) v(xdut.xbody.xcore.xflip_n.guard) v(xdut.xbody.xcore.xflip_n.release)
+save v(xdut.xbody.xcore.xinput_p_gate) v(xdut.xbody.xcore.xinput_p_top) v(xdut.xbody.xcore.xinput_p_bottom) v(xdut.xbody.xcore.xinput_p_lift) v(xdut.xbody.xcore.xinput_p_guard) v(xdut.xbody.xcore.xinput_p_release)
+save v(xdut.xbody.xcore.xinput_n_gate) v(xdut.xbody.xcore.xinput_n_top) v(xdut.xbody.xcore.xinput_n_bottom) v(xdut.xbody.xcore.xinput_n_lift) v(xdut.xbody.xcore.xinput_n_guard) v(xdut.xbody.xcore.xinput_n_release)
+save v(xdut.xbody.xcore.xflip_p_gate) v(xdut.xbody.xcore.xflip_p_top) v(xdut.xbody.xcore.xflip_p_bottom) v(xdut.xbody.xcore.xflip_p_lift) v(xdut.xbody.xcore.xflip_p_guard) v(xdut.xbody.xcore.xflip_p_release)
+save v(xdut.xbody.xcore.xflip_n_gate) v(xdut.xbody.xcore.xflip_n_top) v(xdut.xbody.xcore.xflip_n_bottom) v(xdut.xbody.xcore.xflip_n_lift) v(xdut.xbody.xcore.xflip_n_guard) v(xdut.xbody.xcore.xflip_n_release)
 tran 0.02n 602n
 
 * terminals of each switch by its own net names
-let input_p_gate = v(xdut.xbody.xcore.xinput_p.gate)
-let input_p_top = v(xdut.xbody.xcore.xinput_p.top)
-let input_p_bottom = v(xdut.xbody.xcore.xinput_p.bottom)
-let input_p_lift = v(xdut.xbody.xcore.xinput_p.lift)
-let input_p_guard = v(xdut.xbody.xcore.xinput_p.guard)
-let input_p_release = v(xdut.xbody.xcore.xinput_p.release)
+let input_p_gate = v(xdut.xbody.xcore.xinput_p_gate)
+let input_p_top = v(xdut.xbody.xcore.xinput_p_top)
+let input_p_bottom = v(xdut.xbody.xcore.xinput_p_bottom)
+let input_p_lift = v(xdut.xbody.xcore.xinput_p_lift)
+let input_p_guard = v(xdut.xbody.xcore.xinput_p_guard)
+let input_p_release = v(xdut.xbody.xcore.xinput_p_release)
 let input_p_in = v(inp)
 let input_p_out = v(xdut.xbody.xcore.ap)
 let input_p_on = v(xdut.xbody.ph1)
 let input_p_onb = v(xdut.xbody.ph1b)
 let input_p_vdd = v(vdd)
 let input_p_vss = v(vss)
-let input_n_gate = v(xdut.xbody.xcore.xinput_n.gate)
-let input_n_top = v(xdut.xbody.xcore.xinput_n.top)
-let input_n_bottom = v(xdut.xbody.xcore.xinput_n.bottom)
-let input_n_lift = v(xdut.xbody.xcore.xinput_n.lift)
-let input_n_guard = v(xdut.xbody.xcore.xinput_n.guard)
-let input_n_release = v(xdut.xbody.xcore.xinput_n.release)
+let input_n_gate = v(xdut.xbody.xcore.xinput_n_gate)
+let input_n_top = v(xdut.xbody.xcore.xinput_n_top)
+let input_n_bottom = v(xdut.xbody.xcore.xinput_n_bottom)
+let input_n_lift = v(xdut.xbody.xcore.xinput_n_lift)
+let input_n_guard = v(xdut.xbody.xcore.xinput_n_guard)
+let input_n_release = v(xdut.xbody.xcore.xinput_n_release)
 let input_n_in = v(inn)
 let input_n_out = v(xdut.xbody.xcore.an)
 let input_n_on = v(xdut.xbody.ph1)
 let input_n_onb = v(xdut.xbody.ph1b)
 let input_n_vdd = v(vdd)
 let input_n_vss = v(vss)
-let flip_p_gate = v(xdut.xbody.xcore.xflip_p.gate)
-let flip_p_top = v(xdut.xbody.xcore.xflip_p.top)
-let flip_p_bottom = v(xdut.xbody.xcore.xflip_p.bottom)
-let flip_p_lift = v(xdut.xbody.xcore.xflip_p.lift)
-let flip_p_guard = v(xdut.xbody.xcore.xflip_p.guard)
-let flip_p_release = v(xdut.xbody.xcore.xflip_p.release)
+let flip_p_gate = v(xdut.xbody.xcore.xflip_p_gate)
+let flip_p_top = v(xdut.xbody.xcore.xflip_p_top)
+let flip_p_bottom = v(xdut.xbody.xcore.xflip_p_bottom)
+let flip_p_lift = v(xdut.xbody.xcore.xflip_p_lift)
+let flip_p_guard = v(xdut.xbody.xcore.xflip_p_guard)
+let flip_p_release = v(xdut.xbody.xcore.xflip_p_release)
 let flip_p_in = v(outp)
 let flip_p_out = v(xdut.xbody.xcore.ap)
 let flip_p_on = v(xdut.xbody.ph2)
 let flip_p_onb = v(xdut.xbody.ph2b)
 let flip_p_vdd = v(vdd)
 let flip_p_vss = v(vss)
-let flip_n_gate = v(xdut.xbody.xcore.xflip_n.gate)
-let flip_n_top = v(xdut.xbody.xcore.xflip_n.top)
-let flip_n_bottom = v(xdut.xbody.xcore.xflip_n.bottom)
-let flip_n_lift = v(xdut.xbody.xcore.xflip_n.lift)
-let flip_n_guard = v(xdut.xbody.xcore.xflip_n.guard)
-let flip_n_release = v(xdut.xbody.xcore.xflip_n.release)
+let flip_n_gate = v(xdut.xbody.xcore.xflip_n_gate)
+let flip_n_top = v(xdut.xbody.xcore.xflip_n_top)
+let flip_n_bottom = v(xdut.xbody.xcore.xflip_n_bottom)
+let flip_n_lift = v(xdut.xbody.xcore.xflip_n_lift)
+let flip_n_guard = v(xdut.xbody.xcore.xflip_n_guard)
+let flip_n_release = v(xdut.xbody.xcore.xflip_n_release)
 let flip_n_in = v(outn)
 let flip_n_out = v(xdut.xbody.xcore.an)
 let flip_n_on = v(xdut.xbody.ph2)

@@ -221,3 +221,11 @@ def test_gain_fails_without_the_negative_hold(tmp_path):
     shutil.copy(os.path.join(CASES, "holds_frozen.txt"), tmp_path / "holds_pos.txt")
     with pytest.raises(MeasureError):
         frozen.gain_figures(str(tmp_path))
+
+
+def test_hold_check_refuses_a_gate_that_is_not_one():
+    # a misspelt inner node floats at 0 V in the transient and in the operating point alike
+    worst, _ = frozen.check_holds(os.path.join(CASES, "holds_gate_closed.txt"))
+    assert worst == pytest.approx(4e-3, abs=1e-6)
+    with pytest.raises(MeasureError):
+        frozen.check_holds(os.path.join(CASES, "holds_gate_floating.txt"))
