@@ -66,6 +66,7 @@ typical: setup netlist layout
 	@grep -h -E "^held at|^[a-z_]+ = " build/signoff/hastyhold.sim.func/spec/func/tt/run.log build/signoff/hastyhold.sim.func/spec/func/tt/post.log
 
 signoff: setup netlist layout
+	signoff run signoff/hh_core.toml
 	signoff run signoff/hastyhold.toml
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
