@@ -86,5 +86,6 @@ vhold_top_n hold_top_n 0 dc 0
 
 * one sampling-capacitor unit at the corner, for the kT/C term
 * The extracted core renumbers its capacitors, so Cs is taken as the schematic's four 12 x 12 um
-* units a side, which LVS holds the layout to. This unit is bench-only and connects to nothing.
-xcs_unit cs_unit 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
+* units a side, which LVS holds the layout to. This unit is bench-only, with both plates on
+* ground so that it leaves no floating node.
+xcs_unit 0 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
