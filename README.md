@@ -88,10 +88,11 @@ make test
 | Path | Content |
 |---|---|
 | `cells/` | leaf schematics (xschem) and the two SPICE levels above them, `hh_core` and `hastyhold` |
+| `layout/` | Magic Tcl script that draws `hh_core`, and the script that draws its picture |
 | `benches/` | ngspice decks and the Python readers of their records |
 | `dsr/` | design-space reduction sizing tool |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; inputs written here are in `tests/cases/` |
+| `signoff/` | sign-off configurations (`hastyhold.toml` for the whole circuit, `hh_core.toml` for the drawn core), the locked limits and the pending list; `signoff/crossings/` runs the benches at the crossings, outside CI |
+| `tests/` | pytest cases; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and run times |
 
 ## Reference
