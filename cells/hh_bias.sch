@@ -261,17 +261,27 @@ C {lab_pin.sym} 1840 740 2 0 {name=l76 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1880 770 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 740 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {10 uA} 1780 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2380 740 0 0 {name=Rbpc
-L=66
-model=res_high_po_0p35
+C {sky130_fd_pr/pfet_01v8.sym} 2380 740 0 0 {name=Msrc_bpc
+W=32
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2380 710 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 770 0 0 {name=l82 sig_type=std_logic lab=BPCS}
-C {lab_pin.sym} 2360 740 2 0 {name=l83 sig_type=std_logic lab=VSS}
-T {tail plus input pair drop} 2300 810 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 2400 710 0 0 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2360 740 2 0 {name=l82 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2400 770 0 0 {name=l83 sig_type=std_logic lab=BPCT}
+C {lab_pin.sym} 2400 740 0 0 {name=l210 sig_type=std_logic lab=VDD}
+T {26 uA, Mtail density} 2300 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=Mbpcrep
-W=11.6
+W=8
 L=0.35
 nf=1
 mult=1
@@ -284,11 +294,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1030 0 0 {name=l86 sig_type=std_logic lab=BPCS}
+C {lab_pin.sym} 320 1030 0 0 {name=l86 sig_type=std_logic lab=BPCT}
 C {lab_pin.sym} 280 1060 2 0 {name=l87 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 320 1090 0 0 {name=l88 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 320 1060 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {Mpcasc density} 220 1130 0 0 0.2 0.2 {}
+T {denser than Mpcasc, so DP sits under the replica tail} 220 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1060 0 0 {name=Msrc_bnc
 W=11.25
 L=0.5
@@ -327,15 +337,25 @@ C {lab_pin.sym} 1320 1060 2 0 {name=l99 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1360 1090 0 0 {name=l100 sig_type=std_logic lab=BNCS}
 C {lab_pin.sym} 1360 1060 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {Mncasc density} 1260 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1860 1060 0 0 {name=Rbnc
-L=55
-model=res_high_po_0p35
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 1060 0 0 {name=Mbncref
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1860 1030 0 0 {name=l104 sig_type=std_logic lab=BNCS}
-C {lab_pin.sym} 1860 1090 0 0 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 1060 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {Mload drain voltage, 90 mV over vdsat at ff, 85 C, 1.62 V} 1780 1130 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 1880 1030 0 0 {name=l104 sig_type=std_logic lab=BNCS}
+C {lab_pin.sym} 1840 1060 2 0 {name=l105 sig_type=std_logic lab=BNCS}
+C {lab_pin.sym} 1880 1090 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 1060 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {Mload drain voltage, mid-window at 85 C} 1780 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 1060 0 0 {name=Msrc_cmo1
 W=42.2
 L=0.5
@@ -692,3 +712,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2660 0 0 {name=Cvcmx model=cap_mim_m3_1 W=
 C {lab_pin.sym} 300 2630 0 0 {name=l208 sig_type=std_logic lab=VCMX}
 C {lab_pin.sym} 300 2690 0 0 {name=l209 sig_type=std_logic lab=VSS}
 T {takes the first charge of the summing nodes in each track} 220 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 2660 0 0 {name=Mbpcin
+W=5.08
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 840 2630 0 0 {name=l212 sig_type=std_logic lab=BPCT}
+C {lab_pin.sym} 800 2660 2 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 2690 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 2660 0 0 {name=l215 sig_type=std_logic lab=BPCT}
+T {one Minput finger at its density, gate at ground} 740 2730 0 0 0.2 0.2 {}
