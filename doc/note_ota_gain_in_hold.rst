@@ -8,12 +8,12 @@ The earlier bench biased the inputs at VCMX with zero output and an ideal CMFB. 
 Mload at the fast, hot, low-supply crossing
 -------------------------------------------
 
-At ff, 85 C, 1.62 V (res and cap low) Mload sat 32 mV inside triode in the hold loop, with 349 mV across it against a vdsat of 381 mV, and A0 read 70.6 dB. Its drain (SP) is VBNC less the VGS of Mncasc, so it equals the 10 uA drop across Rbnc. That drop is lowest with the resistors low and hot, while Mload's vdsat is highest hot (0.38 V against 0.25 V at ss, -40 C). Rbnc is now 55 um instead of 40 um. SP moves to 0.46 V at the crossing, which leaves 90 mV over Mload's vdsat and 116 mV over Mncasc's. At ss, -40 C, where the first-stage output sits highest, Mncasc keeps 195 mV.
+At ff, 85 C, 1.62 V (res and cap low) Mload once sat 32 mV inside triode in the hold loop, with 349 mV across it against a vdsat of 381 mV, and A0 read 70.6 dB. Its drain (SP) was then a fixed current times Rbnc, so it fell with the resistor corner while Mload's vdsat is highest hot. Both cascode biases now come from device replicas (``note_cascode_bias.rst``), and SP no longer depends on the resistors.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` on the schematic. The crossing is row ota_gain_fast_hot_low_supply.
+Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` on the schematic, and from ``signoff/crossings/hastyhold.toml`` for the resistor crossings. Row ota_gain_fast_hot_low_supply runs the ff models at 85 C and 1.62 V with the resistors low, the same as ff_hot_low_rclow.
 
 .. list-table::
    :header-rows: 1
@@ -24,64 +24,85 @@ Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` on the schema
      - Mload margin
      - Mpcasc margin
    * - tt
-     - 81.9 dB
+     - 82.2 dB
      - 0.408 V
-     - 205 mV
-     - 296 mV
+     - 199 mV
+     - 199 mV
    * - ss_hot
-     - 74.7 dB
-     - 0.279 V
-     - 183 mV
-     - 53 mV
+     - 75.5 dB
+     - 0.281 V
+     - 134 mV
+     - 108 mV
    * - ss_cold
-     - 83.0 dB
-     - 0.193 V
-     - 269 mV
-     - 135 mV
+     - 80.0 dB
+     - 0.196 V
+     - 328 mV
+     - 313 mV
    * - ff_cold
-     - 86.1 dB
-     - 0.530 V
-     - 209 mV
-     - 550 mV
-   * - ff, 85 C, 1.62 V
-     - 72.1 dB
-     - 0.267 V
-     - 90 mV
-     - 148 mV
+     - 86.4 dB
+     - 0.529 V
+     - 284 mV
+     - 299 mV
+   * - ss_hot_rclow
+     - 74.0 dB
+     - 0.250 V
+     - 133 mV
+     - 108 mV
+   * - ff_hot_low_rchigh
+     - 74.2 dB
+     - 0.302 V
+     - 80 mV
+     - 66 mV
+   * - ff_hot_low_rclow
+     - 73.5 dB
+     - 0.271 V
+     - 79 mV
+     - 66 mV
+   * - ff_cold_rchigh
+     - 86.7 dB
+     - 0.565 V
+     - 285 mV
+     - 299 mV
 
-The two polarities agree within 0.02 dB at every corner.
+The two polarities agree within 0.03 dB at every corner.
 
 Over the hold input range
 -------------------------
 
-The Mload and Mpcasc margins do not depend on the input common mode, because the first-stage common-mode loop holds FP and FN at VCMO1 and VBNC and VBPC are fixed. The input pair and the tail do depend on it. A sweep of the frozen summing nodes by -0.1 to +0.1 V at the crossing (a scratch copy of the ota bench, not a project bench) gave the following.
+The Mload and Mpcasc margins do not depend on the input common mode, because the first-stage common-mode loop holds FP and FN at VCMO1 and VBNC and VBPC do not follow the summing nodes. The input pair and the tail do depend on it. The input pair's drain-source voltage is the hold common mode plus 4 to 20 mV, so a lower common mode is taken from the input pair alone. A sweep of the frozen summing nodes by -0.1 to +0.1 V (a scratch copy of the ota bench, positive full-scale hold, not a project bench) gave the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Shift
-     - A0
+     - A0, ff_hot_low_rclow
      - Minput margin
-     - Mtail margin
+     - A0, ss_cold
+     - Minput margin
    * - -0.10 V
-     - 56.7 dB
-     - -65 mV
-     - 324 mV
+     - 65.1 dB
+     - 4 mV
+     - 64.5 dB
+     - -38 mV
    * - -0.05 V
-     - 64.1 dB
-     - -18 mV
-     - 288 mV
+     - 71.1 dB
+     - 53 mV
+     - 73.6 dB
+     - 10 mV
    * - 0
-     - 72.1 dB
-     - 30 mV
-     - 245 mV
+     - 73.5 dB
+     - 102 mV
+     - 80.0 dB
+     - 59 mV
    * - +0.05 V
-     - 74.9 dB
-     - 78 mV
-     - 199 mV
+     - 74.5 dB
+     - 151 mV
+     - not run
+     - not run
    * - +0.10 V
-     - 73.9 dB
-     - 128 mV
-     - 153 mV
+     - 75.0 dB
+     - 200 mV
+     - 83.0 dB
+     - 159 mV
 
-The same sweep stays between 70.1 and 75.9 dB at ss_hot, 81.1 and 84.0 dB at ss_cold and 81.7 and 87.5 dB at ff_cold (1.98 V). The tail keeps 15 mV at +0.1 V at ss_cold, and Mncasc keeps 49 mV at ss_hot, where Rbnc is high. The input pair therefore does not cover the whole hold input range at the fast, hot, low-supply crossing. Its drain (DP) follows VBPC, which is set by a 10 uA drop across Rbpc, so lowering DP there would take the same amount from Mpcasc at ss_hot (res high), which has 53 mV. A VBPC that follows the first-stage output level rather than the resistor corner would clear both. This is still open.
+With the earlier resistor bias the same sweep at ff_hot_low_rclow gave 56.7 dB at -0.1 V and 64.1 dB at -0.05 V, and stayed between 81.1 and 84.0 dB at ss_cold. The tail keeps 10 mV at +0.1 V at ss_cold. The other corners were not swept again. A summing-node common mode 0.1 V below its nominal hold level is therefore still outside the range at both corners. Covering it would need a VBPC that follows the hold common mode itself, not a replica that sits at ground.
