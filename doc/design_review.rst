@@ -82,7 +82,7 @@ The first whole circuit (every block as schematic transistors) was then reviewed
    * - C2
      - ota.sp read the gain with the inputs at VCMX, zero output and an ideal CMFB. In hold the summing nodes sit 70 to 90 mV lower and the output swings 0.25 V a side, where A0 was 69.6 dB at ss_hot and 66.0 dB at ff, 85 C, 1.62 V with Mload 30 mV into triode.
      - serious
-     - Rbnc is longer, so VBNC and Mload's drain sit higher (Mload keeps 90 mV of margin at that crossing and 183 mV at ss_hot). The ota bench now freezes the whole circuit in hold, with hh_cmfb and the flip-around network in place, holding +0.5 V and then -0.5 V, and reads the lower low-frequency gain from the summing nodes to the output.
+     - VBPC and VBNC come from device replicas instead of resistor drops: VBPC from one input-pair finger and an lvt cascode replica, so the input pair keeps its drain-source voltage at the hold common mode whatever the resistor corner, and VBNC from an lvt diode. The ota bench now freezes the whole circuit in hold, with hh_cmfb and the flip-around network in place, holding +0.5 V and then -0.5 V, and reads the lower low-frequency gain from the summing nodes to the output. The gain is 73.5 dB or more at the four corners and at the four crossings of ``doc/crossings.rst``.
      - Row ota_gain at every corner, and the project's own row ota_gain_fast_hot_low_supply at ff_cold with temp 85 C and 1.62 V. ``tests/test_frozen.py`` checks that the lower polarity is taken in both orders.
    * - C3
      - At ff_cold the flip switch's bootstrap bottom plate was lifted through Mclamp before Mtop joined the top plate to the gate, so Mtop, Mcharge and Mpullup saw 2.27 V and Mstart 2.22 V at every turn-on.
