@@ -6,10 +6,8 @@ hastyhold offset with zero input
 
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
 
-* start VCMFB near its settled value (VCMB, about VDD - 1.2 V)
-* The output common mode still needs about ten cycles at ss_cold, as the start-up bench shows,
-* so the readers skip the first 12 holds.
-.ic v(xdut.xbody.vcmfb)={vdd-1.2}
+* start from the settled common modes
+.include $ROOT/benches/initial.spice
 
 * clock, track first; rises at 1.05 ns + k 50 ns
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
@@ -24,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.05n 902n
+tran 0.05n 452n
 
 * record for the held-sample reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)

@@ -6,10 +6,8 @@ hastyhold SFDR at 9.0625 MHz, 64 coherent samples
 
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
 
-* start VCMFB near its settled value (VCMB, about VDD - 1.2 V)
-* The output common mode still needs about ten cycles at ss_cold, as the start-up bench shows,
-* so the readers skip the first 12 holds.
-.ic v(xdut.xbody.vcmfb)={vdd-1.2}
+* start from the settled common modes
+.include $ROOT/benches/initial.spice
 
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
 vpd pd_source 0 0
@@ -23,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.05n 3852n
+tran 0.05n 3352n
 
 * record for the spectrum
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)

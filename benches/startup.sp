@@ -6,7 +6,7 @@ hastyhold start-up from a supply ramp
 
 * reference copy, powered from the start and initialised like the other benches
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
-.ic v(xdut.xbody.vcmfb)={vdd-1.2}
+.include $ROOT/benches/initial.spice
 vpd pd_source 0 0
 
 * cold copy: supply ramped over 100 ns with PD high, PD falls at 150 ns, no initialised node
@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(cold_outp) v(cold_outn) v(cold_pd)
-tran 0.05n 1652n
+tran 0.05n 1402n
 
 * record for the start-up reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(cold_outp) v(cold_outn) v(cold_pd)

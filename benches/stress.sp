@@ -6,8 +6,8 @@ hastyhold bootstrapped-switch stress at full scale
 
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
 
-* start VCMFB near its settled value (VCMB, about VDD - 1.2 V) so the record begins within two cycles
-.ic v(xdut.xbody.vcmfb)={vdd-1.2}
+* start from the settled common modes
+.include $ROOT/benches/initial.spice
 
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
 vpd pd_source 0 0

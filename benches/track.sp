@@ -6,10 +6,8 @@ hastyhold tracking bandwidth, held amplitude at two input frequencies
 
 xdut vdd vss inp inn outp outn clk iref pd hastyhold
 
-* start VCMFB near its settled value (VCMB, about VDD - 1.2 V)
-* The output common mode still needs about ten cycles at ss_cold, as the start-up bench shows,
-* so the readers skip the first 12 holds.
-.ic v(xdut.xbody.vcmfb)={vdd-1.2}
+* start from the settled common modes
+.include $ROOT/benches/initial.spice
 
 vclock clock_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 24.9n 50n)
 vpd pd_source 0 0
@@ -26,7 +24,7 @@ set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 
 * run the low tone, then the high one
-tran 0.05n 2252n
+tran 0.05n 1752n
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 let clk = v(clk)
 let outp = v(outp)
@@ -37,7 +35,7 @@ wrdata track_low.txt clk outp outn inp inn
 
 alterparam frequency=249.375e6
 reset
-tran 0.02n 2252n
+tran 0.05n 1752n
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 let clk = v(clk)
 let outp = v(outp)

@@ -92,7 +92,7 @@ The first whole circuit (every block as schematic transistors) was then reviewed
    * - C4
      - VCMX had about 24 kohm of source resistance against 2 x 1.47 pF of summing node, so the hold common mode took 9 to 16 cycles to settle, and the frozen-hold benches froze it unsettled and compared it with the same unsettled transient.
      - serious
-     - VCMX is driven by a unity-gain buffer from the replica (low-threshold PMOS pair, 150 uA tail, 2 pF MIM), switched off by PD. The summing nodes reach VCMX within 0.05 mV at the end of every track phase from the third on. The frozen-hold benches start from an operating point taken in hold and void a run whose hold common mode moved more than 1 mV between its last two holds. Every whole-circuit bench also warms up for 12 cycles, because the output common mode needs about ten cycles at ss_cold from the benches' initial VCMFB.
+     - VCMX is driven by a unity-gain buffer from the replica (low-threshold PMOS pair, 150 uA tail, 2 pF MIM), switched off by PD. The summing nodes reach VCMX within 0.05 mV at the end of every track phase from the third on. The frozen-hold benches start from an operating point taken in hold and void a run whose hold common mode moved more than 1 mV between its last two holds. Every whole-circuit bench also starts from the settled common modes (``benches/initial.spice``), because from a fixed VCMFB the output common mode needed about ten cycles at ss_cold.
      - loop, noise and ota benches (xcm_drift_mv, with xcm_frozen_v printed beside func's xcm_hold_v). ``tests/test_frozen.py`` has a settled and a drifting hold common mode.
    * - C5
      - pm_cm read only the output common-mode loop. The first-stage loop, broken at its load bias, read a loop gain of -5.9 because the summing-node common mode closes a second path there.
