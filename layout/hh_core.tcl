@@ -137,7 +137,7 @@ set small {
     Msense     nfet_01v8 2 1 guard   VSS    release VSS
     Mkeep      nfet_01v8 4 4 release VSS    bottom  VSS
 }
-set nets {bottom gate IN top lift guard release ON ONB VDD VSS}
+set nets {bottom gate IN top lift guard release ON VDD ONB VSS}
 set i 0
 foreach net $nets {
     set track($net) [expr {23.9 + 0.8 * $i}]
@@ -234,7 +234,10 @@ foreach net $nets {
 load hh_core
 
 # buses along the bottom edge
-set buses {VSS VDD PH2B PH2 PH1B PH1 VCMX PH1EB PH1E}
+# No ON or ONB line lies beside a line that rises while it is high, because 221 um of
+# neighbour lifts it above VDD: PH1 beside PH1B put 34 fF between them and PH1B reached
+# 2.09 V at ff, -40 C, 1.98 V on the extracted core.
+set buses {PH1E PH1 VSS PH2B VDD PH2 VCMX PH1B PH1EB}
 set i 0
 foreach net $buses {
     set bus($net) [expr {1.0 + 1.2 * $i}]
@@ -281,7 +284,7 @@ foreach {x y flip} [list $xsw $yflip "" $xsw $yinput "" $xsw_n $yflip h $xsw_n $
 }
 
 # corridor lines from the switches' tracks down to the buses
-set corridor {VSS 0.8 VDD 1.6 PH2B 2.4 PH2 3.2 PH1B 4.0 PH1 4.8}
+set corridor {PH1B 0.8 VSS 1.6 PH2B 2.4 VDD 3.2 PH1 4.0 PH2 4.8}
 set hookups [list $yflip {ON PH2 ONB PH2B VDD VDD VSS VSS} $yinput {ON PH1 ONB PH1B VDD VDD VSS VSS}]
 foreach {net x} $corridor {
     set top($net) $bus($net)
