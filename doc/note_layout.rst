@@ -10,7 +10,7 @@ The picture is drawn from the GDS by ``make layout-png`` (``layout/hh_core_png.p
 Floor plan
 ----------
 
-The sampling array sits in the middle, the two P-side switches on its left and the two N-side switches on its right, where they are the mirror image of the left pair. The flip switch is placed below the input switch on each side. The bottom-plate switch Mbottom is centred on the array's vertical axis below the array, with Mcm_p and Ccancel_p on its left and Mcm_n and Ccancel_n mirrored on its right. The phases, VCMX and the supplies run as metal2 buses along the bottom edge, and each switch reaches them through a corridor of metal3 lines on the outer edge.
+The sampling array sits in the middle, the two P-side switches on its left and the two N-side switches on its right, where they are the mirror image of the left pair. The flip switch is placed below the input switch on each side. The bottom-plate switch Mbottom is centred on the array's vertical axis below the array, with Mcm_p and Ccancel_p on its left and Mcm_n and Ccancel_n mirrored on its right. The phases, VCMX and the supplies run as metal2 buses along the bottom edge, and each switch reaches them through a corridor of metal3 lines on the outer edge. No ON or ONB line runs beside a line that rises while it is high: the buses are ordered PH1E, PH1, VSS, PH2B, VDD, PH2, VCMX, PH1B, PH1EB from the bottom, the corridor PH1B, VSS, PH2B, VDD, PH1, PH2 from the outer edge, and inside each switch ONB sits between VDD and VSS.
 
 Each 12 x 12 um Cs unit is a separate generator instance, so every unit keeps its own mismatch draw. The eight units sit in two rows of four in a common-centroid checkerboard, and a ring of 16 dummy units surrounds them:
 
@@ -131,3 +131,4 @@ Failures met while drawing
 * A met3 wire within 1.2 um of a MIM bottom plate (KLayout capm.2b_a), or within 1.34 um of an unrelated MIM (Magic capm.11), fails even when it carries the plate's own net. The channel tracks, the side gaps and the switch corridor were widened, and the lowest switch track was moved 1.5 um above the boot capacitor.
 * Via1 on a 0.23 um source or drain stripe failed the metal1 and metal2 enclosures. Each via now has a 0.26 um metal1 pad and a 0.32 um metal2 strap.
 * A generated MIM brings its bottom plate up to metal4 on its right edge. A metal4 summing-node route laid across a cancelling capacitor shorted XN to PH1EB, so both routes now pass above those capacitors.
+* The first bus order put PH1 beside PH1B and PH2 beside PH2B for the whole 221 um width, and their corridor lines beside each other too, with 34 fF and 15 fF between them. PH1 rises one stage before PH1B falls, so PH1B was lifted to 2.087 V at ff, -40 C, 1.98 V, and the input switches' Mdischarge and Moff (gate on PH1B, source on VSS) missed the bootstrap_stress row of 2.08 V on the extracted core (``signoff sim signoff/hastyhold.toml stress --corner ff_cold``), where the schematic had read 2.031 V. A slower PH1B predriver made it worse (2.142 V), because PH1B then stayed high through more of the PH1 edge, and a PH1B driver twice as wide read 2.105 V. The buses, the corridor and the switch tracks were reordered so that no ON or ONB line has such a neighbour, which takes both couplings below 0.3 fF.
