@@ -18,7 +18,7 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - At ss, -40 C, 1.62 V an nfet_01v8 with its source at 0.81 V has a threshold of 0.91 V and a pfet_01v8 at 1.0 V has 1.08 V, so a transmission gate at the output level is open between about 0.83 and 1.04 V and the flip switch would leave the hold loop open.
      - serious
      - The flip switches are bootstrapped (four hh_bootsw), the outputs are never shorted, the CMFB switches are low-threshold, and the OTA has a PMOS input pair so that VCMX sits low enough for plain NMOS bottom-plate switches.
-     - ``benches/ron.sp`` at ss_cold prints every switch's on-resistance over its range. Rows function, settle and sfdr at ss_cold.
+     - ``benches/core_ron.sp`` (in ``signoff/hh_core.toml``, on the extracted core) prints the input, flip, bottom-plate and common-mode switches' on-resistance over their ranges, and ``benches/ron.sp`` the CMFB switches. Rows function, settle and sfdr at ss_cold.
    * - DR2
      - A telescopic first stage with a fixed tail and fixed loads has an undefined output common mode, and driving it from the non-inverting SC CMFB would close the common-mode loop with positive feedback.
      - serious

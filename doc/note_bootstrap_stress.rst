@@ -67,7 +67,7 @@ Every figure below is from the schematic (xschem netlists with the estimated wir
 
 At ff_cold the largest figure after the fix is set by ONB itself, which the clock generator drives 55 mV above VDD for a moment at each edge. Moff and Mdischarge see that overshoot against VSS. The largest junction forward bias is the Mcharge source (VDD) against its well, the top plate, which Moff drags to 1.62 V through Mtop at turn-off (1.51 V before). The bottom plate now dips to -44 mV at ff, -40 C, against -0.26 V before.
 
-The switch on-resistance from ``benches/ron.sp`` is the same or slightly lower, because the bottom plate no longer loses charge through Mclamp (``signoff sim signoff/hastyhold.toml ron --corner CORNER``, worst over each switch's range):
+The switch on-resistance from ``benches/ron.sp`` (which then still held the bootstrapped switches; they are read by ``benches/core_ron.sp`` on the drawn core now) is the same or slightly lower, because the bottom plate no longer loses charge through Mclamp (``signoff sim signoff/hastyhold.toml ron --corner CORNER``, worst over each switch's range):
 
 =========  ======================  ======================
 Corner     Input switch            Flip switch
