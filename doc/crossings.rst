@@ -40,4 +40,4 @@ Two misses were found at these crossings and mended, and both cases are still ru
 * ota.a0_db read 65.5 dB at ss_hot_rclow and 70.0 dB at ff_hot_low_rchigh, with Mpcasc 23 mV into triode, because VBPC and VBNC were resistor drops that followed the resistor corner. They now come from device replicas (``doc/note_cascode_bias.rst``). The project row ota_gain_fast_hot_low_supply keeps the fast, hot, low-supply case in CI. The resistor crossings can't be a row of the whole-circuit configuration, because a row's ``at`` sets only temperature, supply and parameters, and a corner added there would run every row.
 * stress.vmax_v read 2.087 V at ff_cold_rchigh and at the locked ff_cold, from the coupling between the phase lines of the drawn core. The row bootstrap_stress holds it at ff_cold in CI.
 
-The crossing of the nulling resistor with the second stage (DR8) is covered by loop.pm_dm_deg above: Rz gm2 stays between 1.29 and 1.73, and the hold loop keeps 68 degrees or more.
+The crossing of the nulling resistor with the second stage (DR8) is covered by loop.pm_dm_deg above, where the hold loop keeps 68 degrees or more. Rz gm2 spans 1.29 to 1.73 over the locked corners (``doc/note_nulling_resistor.rst``); it was not printed at the crossings.
