@@ -21,23 +21,36 @@ CLK high is track and CLK low is hold. In track the bootstrapped input switches 
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet), from one whole `signoff run signoff/hastyhold.toml` in a clean clone of the tree. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. The limits are the specification's.
+Every figure below comes from one `.ci/run` in a clean clone of commit f7d9515 on the 8-core development machine, which ran `signoff run` on both configurations. In the whole-circuit rows the core (the four bootstrapped switches and the sampling network) is the C-only extraction of its layout, and the clock generator, bias, OTA and CMFB are their schematics with junction areas and estimated wire loads. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. Rows marked "project" are the project's own; every other limit is the specification's.
 
 | Row | Figure | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| function_tt, function | func.err_mv | 5.0 mV | 0.52 mV | 0.71 mV at ss_hot |
-| power | func.pwr_mw | 9.5 mW | 5.86 mW | tt only |
-| settle | settle.err_mv | 0.49 mV | 0.0030 mV | 0.017 mV at ss_cold |
-| track | track.dev_db | 1.0 dB | 0.12 dB | 0.21 dB at ss_hot |
-| sfdr | sfdr.sfdr_dbc | 60 dBc | 90.0 dBc | 78.6 dBc at ss_hot |
-| sfdr_mismatch | sfdr.sfdr_dbc | 60 dBc | 87.2 dBc, worst of 5 samples | tt only |
-| ota_gain | ota.a0_db | 70 dB | 81.9 dB | 76.7 dB at ss_hot |
-| pm_hold | loop.pm_dm_deg | 60 deg | 73.2 deg | 73.2 deg at ss_hot |
-| pm_cm | loop.pm_cm_deg | 60 deg | 102.0 deg | 95.0 deg at ss_cold |
-| noise (at 85 C) | noise.vn_uv | 200 uV | 179.3 uV | 192.5 uV at ff_cold |
-| powerdown_current | powerdown.pd_ua | 10 uA | 0.48 uA | 0.49 uA at ss_hot |
+| function_tt, function | func.err_mv | at most 5.0 mV | 1.06 mV | 1.44 mV at ff_cold |
+| power | func.pwr_mw | at most 9.5 mW | 6.21 mW | tt only |
+| settle | settle.err_mv | at most 0.49 mV | 0.0021 mV | 0.0055 mV at ff_cold |
+| track | track.dev_db | at most 1.0 dB | 0.14 dB | 0.23 dB at ss_hot |
+| sfdr | sfdr.sfdr_dbc | at least 60 dBc | 97.4 dBc | 95.3 dBc at ff_cold |
+| sfdr_mismatch | sfdr.sfdr_dbc | at least 60 dBc | 96.5 dBc, worst of 5 samples | tt only |
+| ota_gain | ota.a0_db | at least 70 dB | 82.2 dB | 75.6 dB at ss_hot |
+| pm_hold | loop.pm_dm_deg | at least 60 deg | 71.1 deg | 70.8 deg at ss_hot |
+| pm_cm | loop.pm_cm_deg | at least 60 deg | 101.8 deg | 97.2 deg at ss_cold |
+| noise (at 85 C) | noise.vn_uv | at most 200 uV | | 193.7 uV at ff_cold |
+| startup | startup.cycles | at most 20 cycles | 12 | 12 at tt |
+| offset_sigma (stretch) | offset.vos_mv | at most 3.0 mV | 1.51 mV, sigma of 20 samples | tt only |
+| model_agreement, sndr_model (stretch) | model | | not built | |
+| hold_end (project) | func.hold_end_mv | at most 0.1 mV | 0.00006 mV | 0.0046 mV at ff_cold |
+| ph2_after_clock (project) | func.ph2_late_ns | at least 0.5 ns | 0.90 ns | 0.65 ns at ff_cold |
+| nonoverlap_rise (project) | func.gap_rise_ns | at least 0.3 ns | 0.48 ns | 0.35 ns at ff_cold |
+| nonoverlap_fall (project) | func.gap_fall_ns | at least 0.3 ns | 0.62 ns | 0.45 ns at ff_cold |
+| ph1e_lead (project) | func.lead_ns | at least 0.2 ns | 0.34 ns | 0.24 ns at ff_cold |
+| powerdown_current (project) | powerdown.pd_ua | at most 10 uA | 1.65 uA | 1.75 uA at ff_cold |
+| ota_gain_fast_hot_low_supply (project) | ota.a0_db | at least 70 dB | | 73.6 dB at ff, 85 C, 1.62 V |
+| bootstrap_stress (project) | stress.vmax_v | at most 2.08 V | 1.85 V | 2.04 V at ff_cold |
+| core_input_ron (project, `signoff/hh_core.toml`, extracted core alone) | core_ron.ron_input_max | at most 40 ohm | 22.1 ohm | 34.6 ohm at ss_hot |
 
-The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta and Cs taken from the netlist at each corner. pm_cm covers the output common-mode loop only. The start-up, model and offset rows, the layout, the datasheet and the planted faults are not built yet and are listed in `signoff/pending` with the reason for each, so the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+The drawn core passes DRC in KLayout and Magic and LVS, and `signoff run signoff/hh_core.toml` ends in SIGNOFF PASS. Its area is 20,592 um2 (221.2 x 93.1 um). A picture of it, drawn from the GDS by `make layout-png`, is in `doc/hh_core_layout.png`.
+
+The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of that frozen hold and Cs as four kit units a side at each corner. pm_cm is the worse of the first-stage and output common-mode loops. The planted compensation fault (a shorted nulling resistor) fails pm_hold, and the planted layout fault (one Cs unit strapped to the other side) fails LVS. The model, its rows and its fault, and the datasheet are not built yet and stand in `signoff/pending` with the reason for each, so the whole-circuit run ends in SIGNOFF OPEN, not SIGNOFF PASS. The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst`.
 
 ## Pins
 
