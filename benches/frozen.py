@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, crossings, read_table
+from measure import MeasureError, edges, read_table
 
 HOLD_LIMIT = 10e-3
 
@@ -147,9 +147,8 @@ def hold_common_modes(path):
     table = read_table(path, COMMON_MODE_RECORD)
     time, clock = table["time"], table["clk"]
     common = 0.5 * (table["xp"] + table["xn"])
-    threshold = 0.5 * (clock.max() + clock.min())
-    falls = crossings(time, clock, threshold, rising=False)
-    rises = crossings(time, clock, threshold, rising=True)
+    falls = edges(time, clock, rising=False)
+    rises = edges(time, clock, rising=True)
     resets, holds = [], []
     for fall in falls:
         stop = fall + HOLD_WINDOW[1]

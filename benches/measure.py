@@ -73,6 +73,11 @@ def crossings(time, signal, threshold, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def edges(time, signal, rising=True):
+    """Crossings of a logic signal at its own mid-swing."""
+    return crossings(time, signal, 0.5 * (signal.max() + signal.min()), rising)
+
+
 def sample_at(time, value, instants):
     instants = np.asarray(instants)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
@@ -83,9 +88,8 @@ def sample_at(time, value, instants):
 def hold_phases(table):
     """Each hold phase as (CLK falling edge, next CLK rising edge)."""
     time, clock = table["time"], table["clk"]
-    threshold = 0.5 * (clock.max() + clock.min())
-    rises = crossings(time, clock, threshold, rising=True)
-    falls = crossings(time, clock, threshold, rising=False)
+    rises = edges(time, clock, rising=True)
+    falls = edges(time, clock, rising=False)
     phases = []
     for fall in falls:
         later = rises[rises > fall]
@@ -135,11 +139,10 @@ def phase_timing(table):
     """
     time = table["time"]
 
-    def edges(name, rising):
-        signal = table[name]
-        return crossings(time, signal, 0.5 * (signal.max() + signal.min()), rising)
+    def phase_edges(name, rising):
+        return edges(time, table[name], rising)
 
-    clock_rises = edges("clk", True)
+    clock_rises = phase_edges("clk", True)
     if len(clock_rises) < 2:
         raise MeasureError("fewer than two CLK rises")
     window = 0.25 * float(np.median(np.diff(clock_rises)))
@@ -161,9 +164,9 @@ def phase_timing(table):
             raise MeasureError("no phase edge to measure")
         return np.array(offsets)
 
-    ph2_falls, ph2_rises = edges("ph2", False), edges("ph2", True)
-    ph1_rises, ph1_falls = edges("ph1", True), edges("ph1", False)
-    ph1e_rises, ph1e_falls = edges("ph1e", True), edges("ph1e", False)
+    ph2_falls, ph2_rises = phase_edges("ph2", False), phase_edges("ph2", True)
+    ph1_rises, ph1_falls = phase_edges("ph1", True), phase_edges("ph1", False)
+    ph1e_rises, ph1e_falls = phase_edges("ph1e", True), phase_edges("ph1e", False)
     return {
         "ph2_late": float(nearest(ph2_falls, clock_rises).min()),
         "gap_rise": float(min(nearest(ph1_rises, ph2_falls).min(), nearest(ph1e_rises, ph2_falls).min())),
@@ -180,7 +183,7 @@ def startup_cycles(table):
     """
     time = table["time"]
     pd = table["cold_pd"]
-    pd_falls = crossings(time, pd, 0.5 * (pd.max() + pd.min()), rising=False)
+    pd_falls = edges(time, pd, rising=False)
     if pd_falls.size != 1:
         raise MeasureError(f"PD of the cold copy falls {pd_falls.size} times, expected once")
     pd_fall = pd_falls[0]
@@ -208,7 +211,7 @@ def startup_cycles(table):
     if len(holds) - first < STARTUP_EVIDENCE:
         raise MeasureError(f"the cold copy is not settled with {STARTUP_EVIDENCE} samples to spare "
                            f"({len(holds) - first} settled at the end of the record)")
-    rises = crossings(time, table["clk"], 0.5 * (table["clk"].max() + table["clk"].min()), rising=True)
+    rises = edges(time, table["clk"], rising=True)
     cycles = int(np.count_nonzero((rises > pd_fall) & (rises <= holds[first][1])))
     return cycles, reads, reference, cold, reference_cm, cold_cm
 
