@@ -790,6 +790,9 @@ def page(context):
         "",
         "## Pins",
         "",
+        "You supply CLK and IREF from outside the block, and load each output with the next stage's "
+        "sampling capacitor.",
+        "",
     ]
     out += table(["Pin", "Direction", "Level"], PINS)
     out += ["", "## Operating conditions", ""]
@@ -878,7 +881,8 @@ def page(context):
             f"The sign-off ran at commit {hash_} with a {state} work tree, as `make signoff` recorded in "
             f"`build/signoff/commit.txt`. `make datasheet` read `build/signoff/hastyhold/` and "
             f"`build/signoff/hh_core/` (`spec/values.csv`, `report.json` and the run folders named under each "
-            f"figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page.",
+            f"figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page. "
+            f"To rebuild it, you run `make signoff` and then `make datasheet` in a clean work tree.",
             ""]
     return "\n".join(out)
 
