@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(PYTHON)
 LEAVES := hh_bootsw hh_sampnet hh_ota hh_cmfb hh_bias hh_clkgen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist lut size test typical signoff datasheet crossings layout layout-png clean
+.PHONY: all setup netlist lut size test typical signoff signoff-commit datasheet crossings layout layout-png clean
 
 all: netlist size
 
@@ -65,10 +65,13 @@ typical: setup netlist layout
 	signoff sim signoff/hastyhold.toml func --corner tt
 	@grep -h -E "^held at|^[a-z_]+ = " build/signoff/hastyhold.sim.func/spec/func/tt/run.log build/signoff/hastyhold.sim.func/spec/func/tt/post.log
 
-signoff: setup netlist layout
-	@mkdir -p build/signoff && echo "commit $$(git rev-parse --short HEAD) $$(test -z "$$(git status --porcelain)" && echo clean || echo modified)" > build/signoff/commit.txt
+signoff: setup netlist layout signoff-commit
 	signoff run signoff/hh_core.toml
 	signoff run signoff/hastyhold.toml
+
+# record which commit the sign-off runs on, for the datasheet
+signoff-commit:
+	@mkdir -p build/signoff && echo "commit $$(git rev-parse --short HEAD) $$(test -z "$$(git status --porcelain)" && echo clean || echo modified)" > build/signoff/commit.txt
 
 # datasheet from the last sign-off run, the sizing and the model
 datasheet: setup size

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(gatep) v(gaten) i(vprobe_p) i(vprobe_n) i(vprobe_fp) i(vprobe_fn) v(temperature) v(node_xp) v(node_xn) v(node_vcmfb) v(node_gate_p) v(node_top_p) v(node_gate_n) v(node_top_n) v(node_ap) v(node_an)
-tran 0.05n 376n
+tran 0.05n 376n 0 0.25n
 
 * hold the floating nodes where the transient left them
 let last = length(time) - 1

@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) i(vdd) i(vreference) v(vdd) v(xdut.xbody.xp) v(xdut.xbody.xn)
 + v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
-tran 0.05n 902n
+tran 0.05n 902n 0 0.25n
 
 * power over the last eight cycles, reference current included
 let supply = i(vdd) + i(vreference)

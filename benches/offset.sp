@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.05n 452n
+tran 0.05n 452n 0 0.25n
 
 * record for the held-sample reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)

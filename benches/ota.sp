@@ -24,7 +24,7 @@ foreach half 0.25 -0.25
   let low = 0.9 - level
   alter vin_p dc = $&high
   alter vin_n dc = $&low
-  tran 0.05n 376n
+  tran 0.05n 376n 0 0.25n
 
   * hold the floating nodes where the transient left them
   let last = length(time) - 1

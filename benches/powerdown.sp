@@ -18,7 +18,7 @@ vin_n inn_source 0 sin(0.9 -0.225 9.0625e6)
 .control
 set num_threads=1
 save i(vdd) i(vreference) v(vdd) v(outp) v(outn)
-tran 0.1n 600n
+tran 0.1n 600n 0 0.25n
 
 * running current, then the current after power-down settles
 * The reference source is counted too: in power-down the IREF pin is parked at VDD, and the

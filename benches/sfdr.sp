@@ -21,7 +21,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.05n 3352n
+* Cap the step at 0.1 ns, because a 0.25 ns cap lifts the numerical floor of the
+* spectrum by 2 dB; against a 0.05 ns cap the held samples move 2.3 uV rms.
+tran 0.05n 3352n 0 0.1n
 
 * record for the spectrum
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)

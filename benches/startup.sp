@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(cold_outp) v(cold_outn) v(cold_pd)
-tran 0.05n 1402n
+tran 0.05n 1402n 0 0.25n
 
 * record for the start-up reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(cold_outp) v(cold_outn) v(cold_pd)

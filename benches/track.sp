@@ -24,7 +24,7 @@ set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 
 * run the low tone, then the high one
-tran 0.05n 1752n
+tran 0.05n 1752n 0 0.25n
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 let clk = v(clk)
 let outp = v(outp)
@@ -35,7 +35,7 @@ wrdata track_low.txt clk outp outn inp inn
 
 alterparam frequency=249.375e6
 reset
-tran 0.05n 1752n
+tran 0.05n 1752n 0 0.25n
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
 let clk = v(clk)
 let outp = v(outp)
