@@ -221,14 +221,18 @@ def read_values(path, configuration):
     return entries
 
 
-def read_report(path):
+def read_json(path, missing_hint):
     if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file; run 'make signoff' first")
+        raise DatasheetError(f"{path}: no such file; {missing_hint}")
     try:
         with open(path) as handle:
-            report = json.load(handle)
+            return json.load(handle)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: {error}")
+
+
+def read_report(path):
+    report = read_json(path, "run 'make signoff' first")
     for key in ("verdict", "figures"):
         if key not in report:
             raise DatasheetError(f"{path}: no {key}")
@@ -412,13 +416,7 @@ def read_columns(path, names):
 
 
 def read_model_json(path):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file; the model bench has not run")
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}")
+    data = read_json(path, "the model bench has not run")
     figures = data.get("figures", data)
     result = {}
     for key in MODEL_FIGURES:
