@@ -4,29 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {hh_ota: two-stage Miller OTA, telescopic PMOS-input first stage} 260 -160 0 0 0.6 0.6 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 0 80 0 0 {name=p3 lab=XP}
-C {ipin.sym} 0 120 0 0 {name=p4 lab=XN}
-C {opin.sym} 0 160 0 0 {name=p5 lab=OUTP}
-C {opin.sym} 0 200 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} 0 240 0 0 {name=p7 lab=VCMFB}
-C {ipin.sym} 0 280 0 0 {name=p8 lab=VCMO1}
-C {ipin.sym} 0 320 0 0 {name=p9 lab=VBP}
-C {ipin.sym} 0 360 0 0 {name=p10 lab=VBPC}
-C {ipin.sym} 0 400 0 0 {name=p11 lab=VBNC}
-C {ipin.sym} 0 440 0 0 {name=p12 lab=VBN}
-C {ipin.sym} 0 480 0 0 {name=p13 lab=PH1}
-C {ipin.sym} 0 520 0 0 {name=p14 lab=PH1B}
-C {ipin.sym} 0 560 0 0 {name=p15 lab=PD}
-C {ipin.sym} 0 600 0 0 {name=p16 lab=PDB}
-C {opin.sym} 0 640 0 0 {name=p17 lab=FP}
-C {opin.sym} 0 680 0 0 {name=p18 lab=FN}
-C {ipin.sym} 0 720 0 0 {name=p19 lab=GATEP}
-C {ipin.sym} 0 760 0 0 {name=p20 lab=GATEN}
-T {FP, FN and GATEP, GATEN are joined in hastyhold; the loop bench breaks the first-stage CM loop between them} 0 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=Mtail
+T {hh_ota: two-stage Miller OTA, telescopic PMOS-input first stage} 300 -160 0 0 0.6 0.6 {}
+C {iopin.sym} 300 0 2 0 {name=p1 lab=VDD}
+C {iopin.sym} 300 840 2 0 {name=p2 lab=VSS}
+C {ipin.sym} 1100 260 0 0 {name=p3 lab=XP}
+C {ipin.sym} 1700 260 2 0 {name=p4 lab=XN}
+C {opin.sym} 2400 550 0 0 {name=p5 lab=OUTP}
+C {opin.sym} 400 550 2 0 {name=p6 lab=OUTN}
+C {ipin.sym} 240 100 0 0 {name=p7 lab=VCMFB}
+C {ipin.sym} 240 140 0 0 {name=p8 lab=VCMO1}
+C {ipin.sym} 1280 120 0 0 {name=p9 lab=VBP}
+C {ipin.sym} 1100 400 0 0 {name=p10 lab=VBPC}
+C {ipin.sym} 1100 560 0 0 {name=p11 lab=VBNC}
+C {ipin.sym} 240 180 0 0 {name=p12 lab=VBN}
+C {ipin.sym} 240 220 0 0 {name=p13 lab=PH1}
+C {ipin.sym} 240 260 0 0 {name=p14 lab=PH1B}
+C {ipin.sym} 240 300 0 0 {name=p15 lab=PD}
+C {ipin.sym} 240 340 0 0 {name=p16 lab=PDB}
+C {opin.sym} 780 450 2 0 {name=p17 lab=FP}
+C {opin.sym} 2020 450 0 0 {name=p18 lab=FN}
+C {ipin.sym} 700 700 2 0 {name=p19 lab=GATEP}
+C {ipin.sym} 2100 700 0 0 {name=p20 lab=GATEN}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=Mtail
 W=739.2
 L=0.5
 nf=48
@@ -40,12 +39,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 70 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 100 2 0 {name=l2 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 130 0 0 {name=l3 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 320 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {wide for a low vdsat over the hold input range} 220 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 100 0 0 {name=Minput_p
+T {wide for a low vdsat over the hold
+input range} 1480 100 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=Minput_p
 W=91.44
 L=0.3
 nf=18
@@ -59,12 +55,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 70 0 0 {name=l7 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 800 100 2 0 {name=l8 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 840 130 0 0 {name=l9 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 840 100 0 0 {name=l10 sig_type=std_logic lab=TAIL}
-T {own well on the tail keeps VCMX above ground} 740 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 100 0 0 {name=Mpcasc_p
+T {own well on the tail keeps VCMX
+above ground} 1160 300 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=Mpcasc_p
 W=336
 L=0.35
 nf=28
@@ -78,12 +71,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 70 0 0 {name=l13 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1320 100 2 0 {name=l14 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1360 130 0 0 {name=l15 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1360 100 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {low threshold so VBPC stays above ground at ss} 1260 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 100 0 0 {name=Mncasc_p
+T {low threshold so VBPC stays above
+ground at ss} 1160 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=Mncasc_p
 W=33
 L=0.3
 nf=6
@@ -97,12 +87,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 70 0 0 {name=l19 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1840 100 2 0 {name=l20 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1880 130 0 0 {name=l21 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1880 100 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {telescopic gain} 1780 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=Mload_p
+T {telescopic gain} 1160 600 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=Mload_p
 W=25.34
 L=1.5
 nf=2
@@ -116,12 +102,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 70 0 0 {name=l25 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 2360 100 2 0 {name=l26 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 2400 130 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2400 100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {high vdsat halves its noise, long for low 1/f, gate from the first-stage CM loop} 2300 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=Minput_n
+T {high vdsat halves its noise, long
+for low 1/f, gate from the first-
+stage CM loop} 1160 740 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 1 {name=Minput_n
 W=91.44
 L=0.3
 nf=18
@@ -135,12 +119,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 390 0 0 {name=l31 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 420 2 0 {name=l32 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 320 450 0 0 {name=l33 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 320 420 0 0 {name=l34 sig_type=std_logic lab=TAIL}
-T {own well on the tail keeps VCMX above ground} 220 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 420 0 0 {name=Mpcasc_n
+T {own well on the tail keeps VCMX
+above ground} 1560 300 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 1 {name=Mpcasc_n
 W=336
 L=0.35
 nf=28
@@ -154,12 +135,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 840 390 0 0 {name=l37 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 800 420 2 0 {name=l38 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 840 450 0 0 {name=l39 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 840 420 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {low threshold so VBPC stays above ground at ss} 740 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 420 0 0 {name=Mncasc_n
+T {low threshold so VBPC stays above
+ground at ss} 1560 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 560 0 1 {name=Mncasc_n
 W=33
 L=0.3
 nf=6
@@ -173,12 +151,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 390 0 0 {name=l43 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1320 420 2 0 {name=l44 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1360 450 0 0 {name=l45 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1360 420 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {telescopic gain} 1260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=Mload_n
+T {telescopic gain} 1560 600 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 1 {name=Mload_n
 W=25.34
 L=1.5
 nf=2
@@ -192,12 +166,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 390 0 0 {name=l49 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1840 420 2 0 {name=l50 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 1880 450 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 420 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {high vdsat halves its noise, long for low 1/f, gate from the first-stage CM loop} 1780 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 420 0 0 {name=Mdrive_p
+T {high vdsat halves its noise, long
+for low 1/f, gate from the first-
+stage CM loop} 1560 740 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 1 {name=Mdrive_p
 W=156
 L=0.4
 nf=30
@@ -211,12 +183,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 390 0 0 {name=l55 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2360 420 2 0 {name=l56 sig_type=std_logic lab=GATEP}
-C {lab_pin.sym} 2400 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2400 420 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {gm2 sets the second pole} 2300 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=Msource_p
+T {gm2 sets the second pole} 560 740 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 1 {name=Msource_p
 W=168.9
 L=0.35
 nf=30
@@ -230,12 +198,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 710 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 740 2 0 {name=l62 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 320 770 0 0 {name=l63 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 320 740 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {high vdsat for low noise, output CM loop acts here only} 220 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 740 0 0 {name=Mnull_p
+T {high vdsat for low noise, output
+CM loop acts here only} 560 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=Mnull_p
 W=398.8
 L=0.35
 nf=40
@@ -249,16 +214,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 840 710 0 0 {name=l67 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 800 740 2 0 {name=l68 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 840 770 0 0 {name=l69 sig_type=std_logic lab=ZP}
-C {lab_pin.sym} 840 740 0 0 {name=l70 sig_type=std_logic lab=FP}
-T {triode, overdrive copied from Mrzbias so Rz follows 1/gm2} 740 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 740 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 710 0 0 {name=l73 sig_type=std_logic lab=ZP}
-C {lab_pin.sym} 1340 770 0 0 {name=l74 sig_type=std_logic lab=OUTN}
-T {sets GBW and the first-stage noise} 1260 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 740 0 0 {name=Mdrive_n
+T {triode, overdrive copied from
+Mrzbias so Rz follows 1/gm2} 860 520 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {sets GBW and the first-stage noise} 880 640 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=Mdrive_n
 W=156
 L=0.4
 nf=30
@@ -272,12 +232,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 710 0 0 {name=l77 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1840 740 2 0 {name=l78 sig_type=std_logic lab=GATEN}
-C {lab_pin.sym} 1880 770 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 740 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {gm2 sets the second pole} 1780 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 740 0 0 {name=Msource_n
+T {gm2 sets the second pole} 2160 740 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=Msource_n
 W=168.9
 L=0.35
 nf=30
@@ -291,12 +247,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 710 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2360 740 2 0 {name=l84 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 2400 770 0 0 {name=l85 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2400 740 0 0 {name=l86 sig_type=std_logic lab=VDD}
-T {high vdsat for low noise, output CM loop acts here only} 2300 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=Mnull_n
+T {high vdsat for low noise, output
+CM loop acts here only} 2160 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 480 0 1 {name=Mnull_n
 W=398.8
 L=0.35
 nf=40
@@ -310,16 +263,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1030 0 0 {name=l89 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 280 1060 2 0 {name=l90 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 320 1090 0 0 {name=l91 sig_type=std_logic lab=ZN}
-C {lab_pin.sym} 320 1060 0 0 {name=l92 sig_type=std_logic lab=FN}
-T {triode, overdrive copied from Mrzbias so Rz follows 1/gm2} 220 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1060 0 0 {name=Cmiller_n model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {lab_pin.sym} 820 1030 0 0 {name=l95 sig_type=std_logic lab=ZN}
-C {lab_pin.sym} 820 1090 0 0 {name=l96 sig_type=std_logic lab=OUTP}
-T {sets GBW and the first-stage noise} 740 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1060 0 0 {name=Msense_p
+T {triode, overdrive copied from
+Mrzbias so Rz follows 1/gm2} 1860 520 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 600 0 1 {name=Cmiller_n model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {sets GBW and the first-stage noise} 1840 640 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1340 0 0 {name=Msense_p
 W=1.35
 L=0.4
 nf=1
@@ -333,12 +281,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1030 0 0 {name=l99 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 1320 1060 2 0 {name=l100 sig_type=std_logic lab=GATEP}
-C {lab_pin.sym} 1360 1090 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 1060 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {Mdrive density, senses the FP and FN mean} 1260 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1060 0 0 {name=Msense_n
+T {Mdrive density, senses the FP and
+FN mean} 260 1380 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1340 0 1 {name=Msense_n
 W=1.35
 L=0.4
 nf=1
@@ -352,12 +297,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1030 0 0 {name=l105 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 1840 1060 2 0 {name=l106 sig_type=std_logic lab=GATEN}
-C {lab_pin.sym} 1880 1090 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 1060 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {Mdrive density} 1780 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 1060 0 0 {name=Mcmdiode
+T {Mdrive density} 480 1380 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1160 0 1 {name=Mcmdiode
 W=4
 L=0.5
 nf=1
@@ -371,12 +312,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1030 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2360 1060 2 0 {name=l112 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 2400 1090 0 0 {name=l113 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 2400 1060 0 0 {name=l114 sig_type=std_logic lab=VDD}
-T {sense current mirror} 2300 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1380 0 0 {name=Mcmmirror
+T {sense current mirror} 360 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1160 0 0 {name=Mcmmirror
 W=4
 L=0.5
 nf=1
@@ -390,12 +327,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1350 0 0 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 1380 2 0 {name=l118 sig_type=std_logic lab=CMS}
-C {lab_pin.sym} 320 1410 0 0 {name=l119 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 320 1380 0 0 {name=l120 sig_type=std_logic lab=VDD}
-T {adds the sense current to LG} 220 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1380 0 0 {name=Mcmref
+T {adds the sense current to LG} 560 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1500 0 0 {name=Mcmref
 W=2.7
 L=0.4
 nf=2
@@ -409,12 +342,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1350 0 0 {name=l123 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 800 1380 2 0 {name=l124 sig_type=std_logic lab=VCMO1}
-C {lab_pin.sym} 840 1410 0 0 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 1380 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {removes the current of both senses at VCMO1} 740 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1380 0 0 {name=Mcmsource
+T {removes the current of both senses
+at VCMO1} 640 1540 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1160 0 0 {name=Mcmsource
 W=73.92
 L=0.5
 nf=4
@@ -428,12 +358,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1350 0 0 {name=l129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 1380 2 0 {name=l130 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1360 1410 0 0 {name=l131 sig_type=std_logic lab=CMT}
-C {lab_pin.sym} 1360 1380 0 0 {name=l132 sig_type=std_logic lab=VDD}
-T {one tenth of Mtail} 1260 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 1380 0 0 {name=Mcmcopy_p
+T {one tenth of Mtail} 840 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1300 0 0 {name=Mcmcopy_p
 W=9.14
 L=0.3
 nf=1
@@ -447,12 +373,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1350 0 0 {name=l135 sig_type=std_logic lab=CMT}
-C {lab_pin.sym} 1840 1380 2 0 {name=l136 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1880 1410 0 0 {name=l137 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 1880 1380 0 0 {name=l138 sig_type=std_logic lab=CMT}
-T {input pair copy, CMT follows TAIL so Mcmsource matches Mtail} 1780 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 1380 0 0 {name=Mcmcopy_n
+T {input pair copy, CMT follows TAIL
+so Mcmsource matches Mtail} 740 1340 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1300 0 1 {name=Mcmcopy_n
 W=9.14
 L=0.3
 nf=1
@@ -466,11 +389,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1350 0 0 {name=l141 sig_type=std_logic lab=CMT}
-C {lab_pin.sym} 2360 1380 2 0 {name=l142 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2400 1410 0 0 {name=l143 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 2400 1380 0 0 {name=l144 sig_type=std_logic lab=CMT}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=Mloadcasc
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1440 0 1 {name=Mloadcasc
 W=6.6
 L=0.3
 nf=1
@@ -484,12 +403,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1670 0 0 {name=l146 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 280 1700 2 0 {name=l147 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 320 1730 0 0 {name=l148 sig_type=std_logic lab=LGD}
-C {lab_pin.sym} 320 1700 0 0 {name=l149 sig_type=std_logic lab=VSS}
-T {Mncasc density, Mloaddiode sees the Mload drain voltage} 220 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1700 0 0 {name=Mloaddiode
+T {Mncasc density, Mloaddiode sees
+the Mload drain voltage} 1120 1480 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1580 0 0 {name=Mloaddiode
 W=5.07
 L=1.5
 nf=1
@@ -503,12 +419,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1670 0 0 {name=l152 sig_type=std_logic lab=LGD}
-C {lab_pin.sym} 800 1700 2 0 {name=l153 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 840 1730 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 1700 0 0 {name=l155 sig_type=std_logic lab=VSS}
-T {1:5 to Mload, low impedance keeps the CM loop stable} 740 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1700 0 0 {name=Mrzsource
+T {1:5 to Mload, low impedance keeps
+the CM loop stable} 1120 1620 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1160 0 0 {name=Mrzsource
 W=67.5
 L=0.5
 nf=6
@@ -522,12 +435,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1670 0 0 {name=l158 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 1700 2 0 {name=l159 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1360 1730 0 0 {name=l160 sig_type=std_logic lab=RZS}
-C {lab_pin.sym} 1360 1700 0 0 {name=l161 sig_type=std_logic lab=VDD}
-T {feeds the Rz replica} 1260 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 1700 0 0 {name=Mrzref
+T {feeds the Rz replica} 1460 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1340 0 0 {name=Mrzref
 W=2.7
 L=0.4
 nf=1
@@ -541,12 +450,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1670 0 0 {name=l164 sig_type=std_logic lab=RZS}
-C {lab_pin.sym} 1840 1700 2 0 {name=l165 sig_type=std_logic lab=RZS}
-C {lab_pin.sym} 1880 1730 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 1700 0 0 {name=l167 sig_type=std_logic lab=VSS}
-T {Mdrive density, RZS copies FP} 1780 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 1700 0 0 {name=Mrzbias
+T {Mdrive density, RZS copies FP} 1660 1380 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1300 0 0 {name=Mrzbias
 W=10
 L=0.35
 nf=1
@@ -560,12 +465,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1670 0 0 {name=l170 sig_type=std_logic lab=RZS}
-C {lab_pin.sym} 2360 1700 2 0 {name=l171 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 2400 1730 0 0 {name=l172 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 2400 1700 0 0 {name=l173 sig_type=std_logic lab=RZS}
-T {overdrive copied by Mnull} 2300 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2020 0 0 {name=Mrzsink
+T {overdrive copied by Mnull} 1460 1340 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1460 0 0 {name=Mrzsink
 W=64
 L=1
 nf=8
@@ -579,12 +480,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1990 0 0 {name=l176 sig_type=std_logic lab=RZG}
-C {lab_pin.sym} 280 2020 2 0 {name=l177 sig_type=std_logic lab=RZN}
-C {lab_pin.sym} 320 2050 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2020 0 0 {name=l179 sig_type=std_logic lab=VSS}
-T {40 uA at one eighth of the VBN density, low vdsat under RZG} 220 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 2020 0 0 {name=Mequal_n
+T {40 uA at one eighth of the VBN
+density, low vdsat under RZG} 1460 1500 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 410 3 1 {name=Mequal_n
 W=10
 L=0.15
 nf=2
@@ -598,12 +496,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1990 0 0 {name=l182 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 800 2020 2 0 {name=l183 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 840 2050 0 0 {name=l184 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 840 2020 0 0 {name=l185 sig_type=std_logic lab=VSS}
-T {low threshold, conducts at VCMO1 at ss} 740 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2020 0 0 {name=Mequal_p
+T {low threshold, conducts at VCMO1
+at ss} 1440 350 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 550 3 0 {name=Mequal_p
 W=10
 L=0.35
 nf=2
@@ -617,11 +512,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1990 0 0 {name=l188 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 1320 2020 2 0 {name=l189 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 1360 2050 0 0 {name=l190 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 1360 2020 0 0 {name=l191 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 2020 0 0 {name=Mpdfeedback
+C {sky130_fd_pr/pfet_01v8.sym} 2250 1160 0 0 {name=Mpdfeedback
 W=2
 L=0.15
 nf=1
@@ -635,12 +526,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1990 0 0 {name=l193 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 2020 2 0 {name=l194 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1880 2050 0 0 {name=l195 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 1880 2020 0 0 {name=l196 sig_type=std_logic lab=VDD}
-T {PD turns the sources off} 1780 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 2020 0 0 {name=Mpdgate_p
+T {PD turns the sources off} 2210 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 1 {name=Mpdgate_p
 W=1
 L=0.15
 nf=1
@@ -654,12 +541,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1990 0 0 {name=l199 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 2360 2020 2 0 {name=l200 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2400 2050 0 0 {name=l201 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2400 2020 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {PD turns the drivers off} 2300 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2340 0 0 {name=Mpdgate_n
+T {PD turns the drivers off} 960 740 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=Mpdgate_n
 W=1
 L=0.15
 nf=1
@@ -673,11 +556,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 2310 0 0 {name=l205 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 280 2340 2 0 {name=l206 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 320 2370 0 0 {name=l207 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2340 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2340 0 0 {name=Mpdload
+C {sky130_fd_pr/nfet_01v8.sym} 880 1500 0 0 {name=Mpdload
 W=1
 L=0.15
 nf=1
@@ -691,19 +570,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2310 0 0 {name=l210 sig_type=std_logic lab=LG}
-C {lab_pin.sym} 800 2340 2 0 {name=l211 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 840 2370 0 0 {name=l212 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 2340 0 0 {name=l213 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 2340 0 0 {name=Cload_p model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 2310 0 0 {name=l215 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1340 2370 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {output-stage noise falls as 1/CL} 1260 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 2340 0 0 {name=Cload_n model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 2310 0 0 {name=l217 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1860 2370 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {output-stage noise falls as 1/CL} 1780 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2660 0 0 {name=Mrzsinksource
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 700 0 0 {name=Cload_p model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {output-stage noise falls as 1/CL} 2450 680 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 700 0 0 {name=Cload_n model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+T {output-stage noise falls as 1/CL} 202.0 680 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1160 0 0 {name=Mrzsinksource
 W=11.25
 L=0.5
 nf=1
@@ -717,12 +588,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 2630 0 0 {name=l219 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 2660 2 0 {name=l220 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 2690 0 0 {name=l221 sig_type=std_logic lab=RZN}
-C {lab_pin.sym} 320 2660 0 0 {name=l222 sig_type=std_logic lab=VDD}
-T {10 uA} 220 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2660 0 0 {name=Mrzsinkdiode
+T {10 uA} 1920 1200 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1460 0 0 {name=Mrzsinkdiode
 W=16
 L=1
 nf=2
@@ -736,12 +603,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2630 0 0 {name=l223 sig_type=std_logic lab=RZX}
-C {lab_pin.sym} 800 2660 2 0 {name=l224 sig_type=std_logic lab=RZN}
-C {lab_pin.sym} 840 2690 0 0 {name=l225 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 2660 0 0 {name=l226 sig_type=std_logic lab=VSS}
-T {one eighth of the VBN density} 740 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 2660 0 0 {name=Mrzsinklevel
+T {one eighth of the VBN density} 1920 1500 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 1300 0 0 {name=Mrzsinklevel
 W=40
 L=0.15
 nf=4
@@ -755,8 +618,212 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 2630 0 0 {name=l227 sig_type=std_logic lab=RZN}
-C {lab_pin.sym} 1320 2660 2 0 {name=l228 sig_type=std_logic lab=RZN}
-C {lab_pin.sym} 1360 2690 0 0 {name=l229 sig_type=std_logic lab=RZX}
-C {lab_pin.sym} 1360 2660 0 0 {name=l230 sig_type=std_logic lab=VSS}
-T {low threshold, holds Mrzsinkdiode near the drain voltage of Mrzsink} 1260 2730 0 0 0.2 0.2 {}
+T {low threshold, holds Mrzsinkdiode
+near the drain voltage of Mrzsink} 1920 1340 0 0 0.18 0.18 {layer=8}
+T {FP, FN and GATEP, GATEN are joined in hastyhold; the loop
+bench breaks the first-stage CM loop between them} 300 960 0 0 0.2 0.2 {}
+N 300 0 2500 0 {lab=VDD}
+N 300 840 2500 840 {lab=VSS}
+N 300 1040 2500 1040 {lab=VDD}
+N 300 1680 2500 1680 {lab=VSS}
+N 1400 150 1400 190 {lab=TAIL}
+N 1220 190 1580 190 {lab=TAIL}
+N 1220 190 1220 230 {lab=TAIL}
+N 1580 190 1580 230 {lab=TAIL}
+N 1220 290 1220 370 {lab=DP}
+N 1580 290 1580 370 {lab=DN}
+N 1220 430 1220 530 {lab=FP}
+N 1580 430 1580 530 {lab=FN}
+N 1220 590 1220 670 {lab=SP}
+N 1580 590 1580 670 {lab=SN}
+N 1220 430 1370 430 {lab=FP}
+N 1580 430 1430 430 {lab=FN}
+N 1220 530 1370 530 {lab=FP}
+N 1580 530 1430 530 {lab=FN}
+N 920 510 920 570 {lab=ZP}
+N 1880 510 1880 570 {lab=ZN}
+N 920 450 1220 450 {lab=FP}
+N 1880 450 1580 450 {lab=FN}
+N 920 450 780 450 {lab=FP}
+N 1880 450 2020 450 {lab=FN}
+N 580 430 580 670 {lab=OUTN}
+N 2220 430 2220 670 {lab=OUTP}
+N 920 630 580 630 {lab=OUTN}
+N 1880 630 2220 630 {lab=OUTP}
+N 450 670 580 670 {lab=OUTN}
+N 2350 670 2220 670 {lab=OUTP}
+N 580 550 400 550 {lab=OUTN}
+N 2220 550 2400 550 {lab=OUTP}
+N 620 700 700 700 {lab=GATEP}
+N 2180 700 2100 700 {lab=GATEN}
+N 1180 260 1100 260 {lab=XP}
+N 1620 260 1700 260 {lab=XN}
+N 1180 400 1100 400 {lab=VBPC}
+N 1180 560 1100 560 {lab=VBNC}
+N 1360 120 1280 120 {lab=VBP}
+N 980 670 980 450 {lab=FP}
+N 1820 670 1820 450 {lab=FN}
+N 1400 90 1400 0 {lab=VDD}
+N 580 370 580 0 {lab=VDD}
+N 2220 370 2220 0 {lab=VDD}
+N 380 1130 380 1040 {lab=VDD}
+N 620 1130 620 1040 {lab=VDD}
+N 900 1130 900 1040 {lab=VDD}
+N 1520 1130 1520 1040 {lab=VDD}
+N 1980 1130 1980 1040 {lab=VDD}
+N 2270 1130 2270 1040 {lab=VDD}
+N 1220 730 1220 840 {lab=VSS}
+N 1580 730 1580 840 {lab=VSS}
+N 980 730 980 840 {lab=VSS}
+N 1820 730 1820 840 {lab=VSS}
+N 580 730 580 840 {lab=VSS}
+N 2220 730 2220 840 {lab=VSS}
+N 450 730 450 840 {lab=VSS}
+N 2350 730 2350 840 {lab=VSS}
+N 320 1370 320 1680 {lab=VSS}
+N 500 1370 320 1370 {lab=VSS}
+N 700 1530 700 1680 {lab=VSS}
+N 900 1530 900 1680 {lab=VSS}
+N 1180 1610 1180 1680 {lab=VSS}
+N 1520 1490 1520 1680 {lab=VSS}
+N 1720 1370 1720 1680 {lab=VSS}
+N 1980 1490 1980 1680 {lab=VSS}
+N 380 1190 420 1190 {lab=CMS}
+N 420 1190 420 1160 {lab=CMS}
+N 580 1160 420 1160 {lab=CMS}
+N 500 1310 500 1160 {lab=CMS}
+N 320 1310 500 1310 {lab=CMS}
+N 800 1270 800 1190 {lab=CMT}
+N 800 1190 900 1190 {lab=CMT}
+N 1000 1270 1000 1190 {lab=CMT}
+N 1000 1190 900 1190 {lab=CMT}
+N 1180 1550 1180 1470 {lab=LGD}
+N 1180 1470 1140 1470 {lab=LGD}
+N 1520 1270 1520 1190 {lab=RZS}
+N 1680 1340 1680 1270 {lab=RZS}
+N 1680 1270 1520 1270 {lab=RZS}
+N 1720 1310 1680 1310 {lab=RZS}
+N 1520 1330 1480 1330 {lab=RZG}
+N 1480 1330 1480 1300 {lab=RZG}
+N 1520 1430 1520 1330 {lab=RZG}
+N 1980 1430 1980 1330 {lab=RZX}
+N 1980 1270 1980 1190 {lab=RZN}
+N 1940 1300 1940 1270 {lab=RZN}
+N 1940 1270 1980 1270 {lab=RZN}
+N 1940 1460 1940 1300 {lab=RZN}
+N 800 1330 620 1330 {lab=LG}
+N 620 1330 620 1190 {lab=LG}
+N 700 1470 700 1330 {lab=LG}
+N 1000 1330 800 1330 {lab=LG}
+N 900 1470 900 1330 {lab=LG}
+N 1140 1410 1140 1330 {lab=LG}
+N 1140 1330 1000 1330 {lab=LG}
+N 1140 1580 1000 1580 {lab=LG}
+N 1000 1580 1000 1330 {lab=LG}
+N 1400 120 1400 90 {lab=VDD}
+N 1220 260 1220 230 {lab=TAIL}
+N 1580 260 1580 230 {lab=TAIL}
+N 1620 400 1640 400 {lab=VBPC}
+N 1620 560 1640 560 {lab=VBNC}
+N 1180 700 1160 700 {lab=LG}
+N 1220 700 1220 730 {lab=VSS}
+N 1620 700 1640 700 {lab=LG}
+N 1580 700 1580 730 {lab=VSS}
+N 1400 390 1400 370 {lab=PH1}
+N 1400 430 1400 450 {lab=VSS}
+N 1400 570 1400 590 {lab=PH1B}
+N 1400 530 1400 510 {lab=VDD}
+N 880 480 860 480 {lab=RZG}
+N 920 480 920 450 {lab=FP}
+N 1920 480 1940 480 {lab=RZG}
+N 1880 480 1880 450 {lab=FN}
+N 1020 700 1040 700 {lab=PD}
+N 980 700 980 730 {lab=VSS}
+N 1780 700 1760 700 {lab=PD}
+N 1820 700 1820 730 {lab=VSS}
+N 620 400 640 400 {lab=VCMFB}
+N 580 400 580 370 {lab=VDD}
+N 2180 400 2160 400 {lab=VCMFB}
+N 2220 400 2220 370 {lab=VDD}
+N 580 700 580 730 {lab=VSS}
+N 2220 700 2220 730 {lab=VSS}
+N 380 1160 380 1130 {lab=VDD}
+N 620 1160 620 1130 {lab=VDD}
+N 280 1340 260 1340 {lab=GATEP}
+N 320 1340 320 1370 {lab=VSS}
+N 540 1340 560 1340 {lab=GATEN}
+N 500 1340 500 1370 {lab=VSS}
+N 860 1160 840 1160 {lab=VBP}
+N 900 1160 900 1130 {lab=VDD}
+N 760 1300 740 1300 {lab=XP}
+N 800 1300 800 1270 {lab=CMT}
+N 1040 1300 1060 1300 {lab=XN}
+N 1000 1300 1000 1270 {lab=CMT}
+N 660 1500 640 1500 {lab=VCMO1}
+N 700 1500 700 1530 {lab=VSS}
+N 860 1500 840 1500 {lab=PD}
+N 900 1500 900 1530 {lab=VSS}
+N 1180 1440 1200 1440 {lab=VBNC}
+N 1180 1580 1180 1610 {lab=VSS}
+N 1480 1160 1460 1160 {lab=VBP}
+N 1520 1160 1520 1130 {lab=VDD}
+N 1520 1300 1520 1270 {lab=RZS}
+N 1480 1460 1460 1460 {lab=RZN}
+N 1520 1460 1520 1490 {lab=VSS}
+N 1720 1340 1720 1370 {lab=VSS}
+N 1940 1160 1920 1160 {lab=VBP}
+N 1980 1160 1980 1130 {lab=VDD}
+N 1980 1460 1980 1490 {lab=VSS}
+N 2230 1160 2210 1160 {lab=PDB}
+N 2270 1190 2270 1210 {lab=VCMFB}
+N 2270 1160 2270 1130 {lab=VDD}
+C {lab_pin.sym} 300 1040 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 1680 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 2 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 400 2 0 {name=l4 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1580 400 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 560 2 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1640 560 2 0 {name=l7 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1580 560 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 700 0 0 {name=l9 sig_type=std_logic lab=LG}
+C {lab_pin.sym} 1640 700 2 0 {name=l10 sig_type=std_logic lab=LG}
+C {lab_pin.sym} 1400 370 2 0 {name=l11 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 1400 450 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 590 2 0 {name=l13 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 1400 510 2 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 480 0 0 {name=l15 sig_type=std_logic lab=RZG}
+C {lab_pin.sym} 1940 480 2 0 {name=l16 sig_type=std_logic lab=RZG}
+C {lab_pin.sym} 1040 700 2 0 {name=l17 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1760 700 0 0 {name=l18 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 640 400 2 0 {name=l19 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 2160 400 0 0 {name=l20 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 260 1340 0 0 {name=l21 sig_type=std_logic lab=GATEP}
+C {lab_pin.sym} 560 1340 2 0 {name=l22 sig_type=std_logic lab=GATEN}
+C {lab_pin.sym} 840 1160 0 0 {name=l23 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 740 1300 0 0 {name=l24 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1060 1300 2 0 {name=l25 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 640 1500 0 0 {name=l26 sig_type=std_logic lab=VCMO1}
+C {lab_pin.sym} 840 1500 0 0 {name=l27 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1200 1440 2 0 {name=l28 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1140 1440 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 1160 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1460 1460 0 0 {name=l31 sig_type=std_logic lab=RZN}
+C {lab_pin.sym} 1920 1160 0 0 {name=l32 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1980 1300 2 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2210 1160 0 0 {name=l34 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 2270 1210 2 0 {name=l35 sig_type=std_logic lab=VCMFB}
+C {lab_wire.sym} 410 1310 0 0 {name=l36 sig_type=std_logic lab=CMS}
+C {lab_wire.sym} 850 1190 0 0 {name=l37 sig_type=std_logic lab=CMT}
+C {lab_wire.sym} 1580 330 1 0 {name=l38 sig_type=std_logic lab=DN}
+C {lab_wire.sym} 1220 330 1 0 {name=l39 sig_type=std_logic lab=DP}
+C {lab_wire.sym} 900 1330 0 0 {name=l40 sig_type=std_logic lab=LG}
+C {lab_wire.sym} 1160 1470 0 0 {name=l41 sig_type=std_logic lab=LGD}
+C {lab_wire.sym} 1500 1330 0 0 {name=l42 sig_type=std_logic lab=RZG}
+C {lab_wire.sym} 1960 1270 0 0 {name=l43 sig_type=std_logic lab=RZN}
+C {lab_wire.sym} 1600 1270 0 0 {name=l44 sig_type=std_logic lab=RZS}
+C {lab_wire.sym} 1980 1380 1 0 {name=l45 sig_type=std_logic lab=RZX}
+C {lab_wire.sym} 1580 630 1 0 {name=l46 sig_type=std_logic lab=SN}
+C {lab_wire.sym} 1220 630 1 0 {name=l47 sig_type=std_logic lab=SP}
+C {lab_wire.sym} 1400 190 0 0 {name=l48 sig_type=std_logic lab=TAIL}
+C {lab_wire.sym} 1880 540 1 0 {name=l49 sig_type=std_logic lab=ZN}
+C {lab_wire.sym} 920 540 1 0 {name=l50 sig_type=std_logic lab=ZP}
