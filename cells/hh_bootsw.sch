@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Bootstrapped NMOS switch} 160 -120 0 0 0.6 0.6 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 0 80 0 0 {name=p3 lab=IN}
-C {opin.sym} 0 120 0 0 {name=p4 lab=OUT}
-C {ipin.sym} 0 160 0 0 {name=p5 lab=ON}
-C {ipin.sym} 0 200 0 0 {name=p6 lab=ONB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=Mswitch
+T {Bootstrapped NMOS switch} -200 -160 0 0 0.6 0.6 {}
+C {iopin.sym} -200 0 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 860 2 0 {name=p2 lab=VSS}
+C {ipin.sym} 240 760 0 0 {name=p3 lab=IN}
+C {opin.sym} 680 760 0 0 {name=p4 lab=OUT}
+C {ipin.sym} 400 460 0 0 {name=p5 lab=ON}
+C {ipin.sym} -240 100 0 0 {name=p6 lab=ONB}
+C {sky130_fd_pr/nfet_01v8.sym} 560 740 3 1 {name=Mswitch
 W=48.08
 L=0.15
 nf=8
@@ -25,16 +25,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 180 200 2 0 {name=l2 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {34 ohm at ss 85 C, limit 40} 140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=Cboot model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l7 sig_type=std_logic lab=top}
-C {lab_pin.sym} 620 230 0 0 {name=l8 sig_type=std_logic lab=bottom}
-T {1 pF, boost 0.88 of VDD} 560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=Mcharge
+T {34 ohm at ss 85 C, limit 40} 500 780 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=Cboot model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {1 pF, boost 0.88 of VDD} 110.5 280 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 280 120 0 0 {name=Mcharge
 W=4
 L=0.15
 nf=2
@@ -48,12 +42,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 170 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 200 2 0 {name=l12 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1060 230 0 0 {name=l13 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1060 200 0 0 {name=l14 sig_type=std_logic lab=top}
-T {recharge in off phase} 980 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=Mdischarge
+T {recharge in off phase} 380 100 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 80 660 0 0 {name=Mdischarge
 W=4
 L=0.15
 nf=2
@@ -67,12 +57,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 170 0 0 {name=l17 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 1440 200 2 0 {name=l18 sig_type=std_logic lab=ONB}
-C {lab_pin.sym} 1480 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {bottom plate to VSS} 1400 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=Minput
+T {bottom plate to VSS} 40 700 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 380 660 0 0 {name=Minput
 W=6
 L=0.15
 nf=2
@@ -86,12 +72,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 170 0 0 {name=l23 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 1860 200 2 0 {name=l24 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1900 230 0 0 {name=l25 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1900 200 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {bottom plate to IN} 1820 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=Mtop
+T {bottom plate to IN} 300 700 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 780 300 0 0 {name=Mtop
 W=5
 L=0.15
 nf=1
@@ -105,12 +87,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 470 0 0 {name=l35 sig_type=std_logic lab=top}
-C {lab_pin.sym} 180 500 2 0 {name=l36 sig_type=std_logic lab=lift}
-C {lab_pin.sym} 220 530 0 0 {name=l37 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 220 500 0 0 {name=l38 sig_type=std_logic lab=top}
-T {top plate to gate, 5 um sets the turn-on current Mkeep must sink} 140 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 500 0 0 {name=Mpullup
+T {top plate to gate, 5 um sets the
+turn-on current Mkeep must sink} 880 280 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 480 300 0 0 {name=Mpullup
 W=1
 L=0.15
 nf=1
@@ -124,12 +103,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 470 0 0 {name=l41 sig_type=std_logic lab=top}
-C {lab_pin.sym} 600 500 2 0 {name=l42 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 640 530 0 0 {name=l43 sig_type=std_logic lab=lift}
-C {lab_pin.sym} 640 500 0 0 {name=l44 sig_type=std_logic lab=top}
-T {Mtop off while gate low} 560 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=Mstart
+T {Mtop off while gate low} 440 340 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 480 460 0 0 {name=Mstart
 W=1
 L=0.15
 nf=1
@@ -143,12 +118,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 470 0 0 {name=l47 sig_type=std_logic lab=lift}
-C {lab_pin.sym} 1020 500 2 0 {name=l48 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1060 530 0 0 {name=l49 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 1060 500 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {starts Mtop at ON rise} 980 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 500 0 0 {name=Mhold
+T {starts Mtop at ON rise} 380 490 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 1 {name=Mhold
 W=1
 L=0.15
 nf=1
@@ -162,12 +133,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 470 0 0 {name=l53 sig_type=std_logic lab=lift}
-C {lab_pin.sym} 1440 500 2 0 {name=l54 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1480 530 0 0 {name=l55 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 1480 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {keeps Mtop gate at IN} 1400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 500 0 0 {name=Mprotect
+T {keeps Mtop gate at IN} 660 500 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 980 460 0 0 {name=Mprotect
 W=8
 L=0.15
 nf=2
@@ -181,12 +148,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 470 0 0 {name=l59 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1860 500 2 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 530 0 0 {name=l61 sig_type=std_logic lab=guard}
-C {lab_pin.sym} 1900 500 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {limits Moff drain to VDD, 8 um so guard trails the falling gate} 1820 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=Moff
+T {limits Moff drain to VDD, 8 um so
+guard trails the falling gate} 1080 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 980 660 0 0 {name=Moff
 W=2
 L=0.15
 nf=2
@@ -200,12 +164,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 470 0 0 {name=l65 sig_type=std_logic lab=guard}
-C {lab_pin.sym} 2280 500 2 0 {name=l66 sig_type=std_logic lab=ONB}
-C {lab_pin.sym} 2320 530 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 500 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {gate to VSS when off, 2 um, weaker than Mprotect} 2240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=Mpreset
+T {gate to VSS when off, 2 um, weaker
+than Mprotect} 1080 640 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 120 0 0 {name=Mpreset
 W=1
 L=0.15
 nf=1
@@ -219,12 +180,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 640 770 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 800 2 0 {name=l76 sig_type=std_logic lab=ONB}
-C {lab_pin.sym} 640 830 0 0 {name=l77 sig_type=std_logic lab=release}
-C {lab_pin.sym} 640 800 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {release to VDD - Vt while off} 560 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=Msense
+T {release to VDD - Vt while off} 1280 100 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 300 0 0 {name=Msense
 W=2
 L=0.15
 nf=1
@@ -238,12 +195,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 770 0 0 {name=l79 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1020 800 2 0 {name=l80 sig_type=std_logic lab=guard}
-C {lab_pin.sym} 1060 830 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 800 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {clears release once guard follows the gate up} 980 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=Mkeep
+T {clears release once guard follows
+the gate up} 1280 280 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} -120 660 0 0 {name=Mkeep
 W=16
 L=0.15
 nf=4
@@ -257,8 +211,79 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 770 0 0 {name=l71 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 180 800 2 0 {name=l72 sig_type=std_logic lab=release}
-C {lab_pin.sym} 220 830 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 800 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {bottom plate at VSS until the gate is up, 16 um for a 60 mV dip} 140 860 0 0 0.2 0.2 {}
+T {bottom plate at VSS until the gate
+is up, 16 um for a 60 mV dip} -160 700 0 0 0.18 0.18 {layer=8}
+N -200 0 1400 0 {lab=VDD}
+N -200 860 1400 860 {lab=VSS}
+N -100 560 680 560 {lab=bottom}
+N 300 200 800 200 {lab=top}
+N 800 330 800 680 {lab=gate}
+N 800 680 560 680 {lab=gate}
+N 560 680 560 720 {lab=gate}
+N 720 460 800 460 {lab=gate}
+N 800 400 1000 400 {lab=gate}
+N 1000 400 1000 430 {lab=gate}
+N 240 760 530 760 {lab=IN}
+N 400 690 400 760 {lab=IN}
+N 590 760 680 760 {lab=OUT}
+N 460 460 400 460 {lab=ON}
+N 300 150 300 200 {lab=top}
+N 300 270 300 200 {lab=top}
+N 500 270 500 200 {lab=top}
+N 800 270 800 200 {lab=top}
+N 100 630 100 560 {lab=bottom}
+N -100 630 -100 560 {lab=bottom}
+N 400 630 400 560 {lab=bottom}
+N 500 490 500 560 {lab=bottom}
+N 680 490 680 560 {lab=bottom}
+N 300 330 300 560 {lab=bottom}
+N 500 430 500 330 {lab=lift}
+N 680 430 500 430 {lab=lift}
+N 760 300 760 430 {lab=lift}
+N 760 430 680 430 {lab=lift}
+N 1000 630 1000 490 {lab=guard}
+N 1160 300 1160 490 {lab=guard}
+N 1160 490 1000 490 {lab=guard}
+N 1200 270 1200 150 {lab=release}
+N 300 90 300 0 {lab=VDD}
+N 1200 90 1200 0 {lab=VDD}
+N 100 690 100 860 {lab=VSS}
+N -100 690 -100 860 {lab=VSS}
+N 1000 690 1000 860 {lab=VSS}
+N 1200 330 1200 860 {lab=VSS}
+N 260 120 240 120 {lab=gate}
+N 300 120 300 150 {lab=top}
+N 60 660 40 660 {lab=ONB}
+N 100 660 100 690 {lab=VSS}
+N -140 660 -160 660 {lab=release}
+N -100 660 -100 690 {lab=VSS}
+N 360 660 340 660 {lab=gate}
+N 460 300 440 300 {lab=gate}
+N 500 300 500 270 {lab=top}
+N 800 300 800 270 {lab=top}
+N 560 760 560 780 {lab=VSS}
+N 960 460 940 460 {lab=VDD}
+N 960 660 940 660 {lab=ONB}
+N 1000 660 1000 690 {lab=VSS}
+N 1160 120 1140 120 {lab=ONB}
+N 1200 300 1200 330 {lab=VSS}
+C {lab_pin.sym} 240 120 0 0 {name=l1 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 40 660 0 0 {name=l2 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} -160 660 0 0 {name=l3 sig_type=std_logic lab=release}
+C {lab_pin.sym} 340 660 0 0 {name=l4 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 400 660 2 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 300 0 0 {name=l6 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 500 460 2 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 460 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 780 2 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 460 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 460 2 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 660 0 0 {name=l12 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 1140 120 0 0 {name=l13 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 1200 120 2 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 290 560 0 0 {name=l15 sig_type=std_logic lab=bottom}
+C {lab_wire.sym} 680 680 0 0 {name=l16 sig_type=std_logic lab=gate}
+C {lab_wire.sym} 1080 490 0 0 {name=l17 sig_type=std_logic lab=guard}
+C {lab_wire.sym} 590 430 0 0 {name=l18 sig_type=std_logic lab=lift}
+C {lab_wire.sym} 1200 210 1 0 {name=l19 sig_type=std_logic lab=release}
+C {lab_wire.sym} 550 200 0 0 {name=l20 sig_type=std_logic lab=top}
