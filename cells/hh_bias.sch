@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {hh_bias: OTA and CMFB bias from IREF} 260 -160 0 0 0.6 0.6 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 0 80 0 0 {name=p3 lab=IREF}
-C {ipin.sym} 0 120 0 0 {name=p4 lab=PD}
-C {opin.sym} 0 160 0 0 {name=p5 lab=VBP}
-C {opin.sym} 0 200 0 0 {name=p6 lab=VBPC}
-C {opin.sym} 0 240 0 0 {name=p7 lab=VBNC}
-C {opin.sym} 0 280 0 0 {name=p8 lab=VBN}
-C {opin.sym} 0 320 0 0 {name=p9 lab=VCMO1}
-C {opin.sym} 0 360 0 0 {name=p10 lab=VCMX}
-C {opin.sym} 0 400 0 0 {name=p11 lab=VOCM}
-C {opin.sym} 0 440 0 0 {name=p12 lab=VCMB}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=Mpdinv_p
+T {hh_bias: OTA and CMFB bias from IREF} 0 -160 0 0 0.6 0.6 {}
+C {iopin.sym} 0 0 2 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 820 2 0 {name=p2 lab=VSS}
+C {iopin.sym} 160 260 0 0 {name=p3 lab=IREF}
+C {ipin.sym} 3600 400 0 0 {name=p4 lab=PD}
+C {opin.sym} 800 400 0 0 {name=p5 lab=VBP}
+C {opin.sym} 1080 470 0 0 {name=p6 lab=VBPC}
+C {opin.sym} 1520 260 0 0 {name=p7 lab=VBNC}
+C {opin.sym} 560 500 0 0 {name=p8 lab=VBN}
+C {opin.sym} 1800 400 0 0 {name=p9 lab=VCMO1}
+C {opin.sym} 3500 470 0 0 {name=p10 lab=VCMX}
+C {opin.sym} 2340 400 0 0 {name=p11 lab=VOCM}
+C {opin.sym} 2080 400 0 0 {name=p12 lab=VCMB}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 120 0 0 {name=Mpdinv_p
 W=1
 L=0.15
 nf=1
@@ -31,12 +31,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 70 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 100 2 0 {name=l2 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 320 130 0 0 {name=l3 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 320 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {local PDB} 220 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=Mpdinv_n
+T {local PDB} 3660 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 680 0 0 {name=Mpdinv_n
 W=0.5
 L=0.15
 nf=1
@@ -50,11 +46,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 70 0 0 {name=l7 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 800 100 2 0 {name=l8 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 840 130 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 100 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 100 0 0 {name=Mrefdiode
+C {sky130_fd_pr/nfet_01v8.sym} 280 400 0 0 {name=Mrefdiode
 W=4
 L=1
 nf=1
@@ -68,12 +60,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 70 0 0 {name=l12 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1320 100 2 0 {name=l13 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1360 130 0 0 {name=l14 sig_type=std_logic lab=REFS}
-C {lab_pin.sym} 1360 100 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {20 uA reference, long L for the mirrors} 1260 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 100 0 0 {name=Mrefswitch
+T {20 uA reference, long L for the
+mirrors} 240 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 280 680 0 0 {name=Mrefswitch
 W=20
 L=0.15
 nf=1
@@ -87,12 +76,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 70 0 0 {name=l18 sig_type=std_logic lab=REFS}
-C {lab_pin.sym} 1840 100 2 0 {name=l19 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1880 130 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 100 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {on the source side for full gate drive, 1 mV at 20 uA} 1780 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 100 0 0 {name=Mrefpass
+T {on the source side for full gate
+drive, 1 mV at 20 uA} 240 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 400 0 0 {name=Mrefpass
 W=2
 L=0.15
 nf=1
@@ -106,12 +92,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 70 0 0 {name=l24 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 2360 100 2 0 {name=l25 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 2400 130 0 0 {name=l26 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2400 100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {carries no current, so VBN equals IREF} 2300 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=Mrefclamp
+T {carries no current, so VBN equals
+IREF} 420 460 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 280 120 0 0 {name=Mrefclamp
 W=2
 L=0.15
 nf=1
@@ -125,12 +108,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 390 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 420 2 0 {name=l31 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 320 450 0 0 {name=l32 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 320 420 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {parks IREF at VDD in power-down} 220 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 420 0 0 {name=Msink_bp
+T {parks IREF at VDD in power-down} 240 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 680 680 0 0 {name=Msink_bp
 W=4
 L=1
 nf=1
@@ -144,12 +123,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 390 0 0 {name=l36 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 800 420 2 0 {name=l37 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 840 450 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 420 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {20 uA} 740 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 420 0 0 {name=Mbpdiode
+T {20 uA} 640 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 680 120 0 0 {name=Mbpdiode
 W=22.5
 L=0.5
 nf=2
@@ -163,12 +138,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 390 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 420 2 0 {name=l43 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1360 450 0 0 {name=l44 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1360 420 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {Mtail density} 1260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 420 0 0 {name=Mcmxtop
+T {Mtail density} 640 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 120 0 0 {name=Mcmxtop
 W=4
 L=0.15
 nf=1
@@ -182,21 +153,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 390 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 420 2 0 {name=l49 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1880 450 0 0 {name=l50 sig_type=std_logic lab=CMXT}
-C {lab_pin.sym} 1880 420 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {opens the chain in power-down} 1780 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2380 420 0 0 {name=Rcmx
+T {opens the chain in power-down} 2460 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2520 260 0 0 {name=Rcmx
 L=27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2380 390 0 0 {name=l54 sig_type=std_logic lab=CMXT}
-C {lab_pin.sym} 2380 450 0 0 {name=l55 sig_type=std_logic lab=CMXS}
-C {lab_pin.sym} 2360 420 2 0 {name=l56 sig_type=std_logic lab=VSS}
-T {tail drop, 0.66 of VCMX} 2300 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=Mcmxrep
+T {tail drop, 0.66 of VCMX} 2620 240 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=Mcmxrep
 W=2
 L=0.3
 nf=1
@@ -210,21 +174,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 710 0 0 {name=l59 sig_type=std_logic lab=CMXS}
-C {lab_pin.sym} 280 740 2 0 {name=l60 sig_type=std_logic lab=CMXR}
-C {lab_pin.sym} 320 770 0 0 {name=l61 sig_type=std_logic lab=CMXR}
-C {lab_pin.sym} 320 740 0 0 {name=l62 sig_type=std_logic lab=CMXS}
-T {Minput density, CMXR is the buffer's target} 220 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 740 0 0 {name=Rcmxsink
+T {Minput density, CMXR is the
+buffer's target} 2600 380 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2520 540 0 0 {name=Rcmxsink
 L=41
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 710 0 0 {name=l65 sig_type=std_logic lab=CMXR}
-C {lab_pin.sym} 820 770 0 0 {name=l66 sig_type=std_logic lab=CMXB}
-C {lab_pin.sym} 800 740 2 0 {name=l67 sig_type=std_logic lab=VSS}
-T {current follows VCMX so the tail drop grows with VDD and cancels the hold CM shift} 740 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 740 0 0 {name=Mcmxswitch
+T {current follows VCMX so the tail
+drop grows with VDD and cancels
+the hold CM shift} 2620 520 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 680 0 0 {name=Mcmxswitch
 W=2
 L=0.15
 nf=1
@@ -238,11 +198,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 710 0 0 {name=l70 sig_type=std_logic lab=CMXB}
-C {lab_pin.sym} 1320 740 2 0 {name=l71 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1360 770 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 740 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 740 0 0 {name=Msink_bpc
+C {sky130_fd_pr/nfet_01v8.sym} 960 680 0 0 {name=Msink_bpc
 W=2
 L=1
 nf=1
@@ -256,12 +212,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 710 0 0 {name=l75 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1840 740 2 0 {name=l76 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1880 770 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 740 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {10 uA} 1780 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 740 0 0 {name=Msrc_bpc
+T {10 uA} 920 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 120 0 0 {name=Msrc_bpc
 W=32
 L=0.5
 nf=2
@@ -275,12 +227,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 710 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2360 740 2 0 {name=l82 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2400 770 0 0 {name=l83 sig_type=std_logic lab=BPCT}
-C {lab_pin.sym} 2400 740 0 0 {name=l210 sig_type=std_logic lab=VDD}
-T {26 uA, Mtail density} 2300 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1060 0 0 {name=Mbpcrep
+T {26 uA, Mtail density} 920 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=Mbpcrep
 W=8
 L=0.35
 nf=1
@@ -294,12 +242,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1030 0 0 {name=l86 sig_type=std_logic lab=BPCT}
-C {lab_pin.sym} 280 1060 2 0 {name=l87 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 320 1090 0 0 {name=l88 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 320 1060 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {denser than Mpcasc, so DP sits under the replica tail} 220 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1060 0 0 {name=Msrc_bnc
+T {denser than Mpcasc, so DP sits
+under the replica tail} 920 300 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 120 0 0 {name=Msrc_bnc
 W=11.25
 L=0.5
 nf=1
@@ -313,12 +258,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1030 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 1060 2 0 {name=l93 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 840 1090 0 0 {name=l94 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 840 1060 0 0 {name=l95 sig_type=std_logic lab=VDD}
-T {10 uA} 740 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1060 0 0 {name=Mbncrep
+T {10 uA} 1360 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=Mbncrep
 W=1.1
 L=0.3
 nf=1
@@ -332,12 +273,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1030 0 0 {name=l98 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1320 1060 2 0 {name=l99 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1360 1090 0 0 {name=l100 sig_type=std_logic lab=BNCS}
-C {lab_pin.sym} 1360 1060 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {Mncasc density} 1260 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 1060 0 0 {name=Mbncref
+T {Mncasc density} 1360 440 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 680 0 0 {name=Mbncref
 W=16
 L=1
 nf=2
@@ -351,12 +288,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1030 0 0 {name=l104 sig_type=std_logic lab=BNCS}
-C {lab_pin.sym} 1840 1060 2 0 {name=l105 sig_type=std_logic lab=BNCS}
-C {lab_pin.sym} 1880 1090 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 1060 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {Mload drain voltage, mid-window at 85 C} 1780 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 1060 0 0 {name=Msrc_cmo1
+T {Mload drain voltage, mid-window at
+85 C} 1360 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 120 0 0 {name=Msrc_cmo1
 W=42.2
 L=0.5
 nf=2
@@ -370,12 +304,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1030 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2360 1060 2 0 {name=l110 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2400 1090 0 0 {name=l111 sig_type=std_logic lab=VCMO1}
-C {lab_pin.sym} 2400 1060 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {37.5 uA} 2300 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1380 0 0 {name=Mcmo1rep
+T {37.5 uA} 1640 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 680 0 0 {name=Mcmo1rep
 W=5
 L=0.4
 nf=1
@@ -389,12 +319,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1350 0 0 {name=l115 sig_type=std_logic lab=VCMO1}
-C {lab_pin.sym} 280 1380 2 0 {name=l116 sig_type=std_logic lab=VCMO1}
-C {lab_pin.sym} 320 1410 0 0 {name=l117 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 1380 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {Mdrive density and finger width} 220 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1380 0 0 {name=Msink_cmb
+T {Mdrive density and finger width} 1640 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 680 0 0 {name=Msink_cmb
 W=7.5
 L=1
 nf=1
@@ -408,12 +334,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1350 0 0 {name=l121 sig_type=std_logic lab=VCMB}
-C {lab_pin.sym} 800 1380 2 0 {name=l122 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 840 1410 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 1380 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {37.5 uA} 740 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1380 0 0 {name=Mcmbrep
+T {37.5 uA} 1920 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 120 0 0 {name=Mcmbrep
 W=5.25
 L=0.35
 nf=1
@@ -427,12 +349,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1350 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 1380 2 0 {name=l128 sig_type=std_logic lab=VCMB}
-C {lab_pin.sym} 1360 1410 0 0 {name=l129 sig_type=std_logic lab=VCMB}
-C {lab_pin.sym} 1360 1380 0 0 {name=l130 sig_type=std_logic lab=VDD}
-T {Msource density and L} 1260 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 1380 0 0 {name=Mocm_top
+T {Msource density and L} 1920 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 120 0 0 {name=Mocm_top
 W=4
 L=0.15
 nf=1
@@ -446,29 +364,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1350 0 0 {name=l133 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 1380 2 0 {name=l134 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1880 1410 0 0 {name=l135 sig_type=std_logic lab=OCMT}
-C {lab_pin.sym} 1880 1380 0 0 {name=l136 sig_type=std_logic lab=VDD}
-T {small against the divider} 1780 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2380 1380 0 0 {name=Rocm_top
+T {small against the divider} 2180 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2240 290 0 0 {name=Rocm_top
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2380 1350 0 0 {name=l139 sig_type=std_logic lab=OCMT}
-C {lab_pin.sym} 2380 1410 0 0 {name=l140 sig_type=std_logic lab=VOCM}
-C {lab_pin.sym} 2360 1380 2 0 {name=l141 sig_type=std_logic lab=VSS}
-T {VDD/2} 2300 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1700 0 0 {name=Rocm_bottom
+T {VDD/2} 2340 270 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2240 510 0 0 {name=Rocm_bottom
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 300 1670 0 0 {name=l144 sig_type=std_logic lab=VOCM}
-C {lab_pin.sym} 300 1730 0 0 {name=l145 sig_type=std_logic lab=OCMB}
-C {lab_pin.sym} 280 1700 2 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1700 0 0 {name=Mocm_bottom
+C {sky130_fd_pr/nfet_01v8.sym} 2220 680 0 0 {name=Mocm_bottom
 W=2
 L=0.15
 nf=1
@@ -482,11 +390,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1670 0 0 {name=l148 sig_type=std_logic lab=OCMB}
-C {lab_pin.sym} 800 1700 2 0 {name=l149 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 840 1730 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 1700 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 1700 0 0 {name=Mpdvbn
+C {sky130_fd_pr/nfet_01v8.sym} 3960 680 0 0 {name=Mpdvbn
 W=1
 L=0.15
 nf=1
@@ -500,12 +404,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1670 0 0 {name=l153 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1320 1700 2 0 {name=l154 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1360 1730 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 1700 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {every mirror off} 1260 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 1700 0 0 {name=Mpdvbp
+T {every mirror off} 3920 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3960 120 0 0 {name=Mpdvbp
 W=1
 L=0.15
 nf=1
@@ -519,11 +419,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1670 0 0 {name=l159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1840 1700 2 0 {name=l160 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1880 1730 0 0 {name=l161 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1880 1700 0 0 {name=l162 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 1700 0 0 {name=Mpdvbpc
+C {sky130_fd_pr/pfet_01v8.sym} 4200 120 0 0 {name=Mpdvbpc
 W=1
 L=0.15
 nf=1
@@ -537,11 +433,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 1670 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2360 1700 2 0 {name=l165 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 2400 1730 0 0 {name=l166 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2400 1700 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2020 0 0 {name=Mpdvcmb
+C {sky130_fd_pr/pfet_01v8.sym} 4440 120 0 0 {name=Mpdvcmb
 W=1
 L=0.15
 nf=1
@@ -555,11 +447,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1990 0 0 {name=l169 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 2020 2 0 {name=l170 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 320 2050 0 0 {name=l171 sig_type=std_logic lab=VCMB}
-C {lab_pin.sym} 320 2020 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2020 0 0 {name=Mpdvcmx
+C {sky130_fd_pr/nfet_01v8.sym} 4200 680 0 0 {name=Mpdvcmx
 W=1
 L=0.15
 nf=1
@@ -573,11 +461,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1990 0 0 {name=l174 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 800 2020 2 0 {name=l175 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 840 2050 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 2020 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 2020 0 0 {name=Mpdvcmo1
+C {sky130_fd_pr/nfet_01v8.sym} 4440 680 0 0 {name=Mpdvcmo1
 W=1
 L=0.15
 nf=1
@@ -591,11 +475,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 1990 0 0 {name=l179 sig_type=std_logic lab=VCMO1}
-C {lab_pin.sym} 1320 2020 2 0 {name=l180 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1360 2050 0 0 {name=l181 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 2020 0 0 {name=l182 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 2020 0 0 {name=Mpdvbnc
+C {sky130_fd_pr/nfet_01v8.sym} 4680 680 0 0 {name=Mpdvbnc
 W=1
 L=0.15
 nf=1
@@ -609,11 +489,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 1990 0 0 {name=l184 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1840 2020 2 0 {name=l185 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1880 2050 0 0 {name=l186 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 2020 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2340 0 0 {name=Mbuftail
+C {sky130_fd_pr/pfet_01v8.sym} 3060 120 0 0 {name=Mbuftail
 W=168.75
 L=0.5
 nf=15
@@ -627,12 +503,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 2310 0 0 {name=l188 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 2340 2 0 {name=l189 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 2370 0 0 {name=l190 sig_type=std_logic lab=BUFT}
-C {lab_pin.sym} 320 2340 0 0 {name=l191 sig_type=std_logic lab=VDD}
-T {150 uA, Mbpdiode density} 220 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 2340 0 0 {name=Mbufin_a
+T {150 uA, Mbpdiode density} 3020 160 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 280 0 0 {name=Mbufin_a
 W=120
 L=1
 nf=12
@@ -646,12 +518,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2310 0 0 {name=l192 sig_type=std_logic lab=BUFT}
-C {lab_pin.sym} 800 2340 2 0 {name=l193 sig_type=std_logic lab=CMXR}
-C {lab_pin.sym} 840 2370 0 0 {name=l194 sig_type=std_logic lab=BUFD}
-C {lab_pin.sym} 840 2340 0 0 {name=l195 sig_type=std_logic lab=BUFT}
-T {low threshold for headroom at ss, -40 C, long for a small offset} 740 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2340 0 0 {name=Mbufin_b
+T {low threshold for headroom at ss,
+-40 C, long for a small offset} 2820 340 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 280 0 1 {name=Mbufin_b
 W=120
 L=1
 nf=12
@@ -665,12 +534,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1360 2310 0 0 {name=l196 sig_type=std_logic lab=BUFT}
-C {lab_pin.sym} 1320 2340 2 0 {name=l197 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 1360 2370 0 0 {name=l198 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 1360 2340 0 0 {name=l199 sig_type=std_logic lab=BUFT}
-T {unity-gain feedback} 1260 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 2340 0 0 {name=Mbufload_d
+T {unity-gain feedback} 3140 340 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 680 0 1 {name=Mbufload_d
 W=40
 L=1
 nf=4
@@ -684,12 +549,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1880 2310 0 0 {name=l200 sig_type=std_logic lab=BUFD}
-C {lab_pin.sym} 1840 2340 2 0 {name=l201 sig_type=std_logic lab=BUFD}
-C {lab_pin.sym} 1880 2370 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 2340 0 0 {name=l203 sig_type=std_logic lab=VSS}
-T {low threshold leaves the pair its drain voltage} 1780 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 2340 0 0 {name=Mbufload_o
+T {low threshold leaves the pair its
+drain voltage} 2820 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3160 680 0 0 {name=Mbufload_o
 W=42
 L=1
 nf=4
@@ -703,16 +565,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2400 2310 0 0 {name=l204 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 2360 2340 2 0 {name=l205 sig_type=std_logic lab=BUFD}
-C {lab_pin.sym} 2400 2370 0 0 {name=l206 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2400 2340 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {5 % wider, cancels most of the offset from its lower drain voltage} 2300 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2660 0 0 {name=Cvcmx model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 2630 0 0 {name=l208 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 300 2690 0 0 {name=l209 sig_type=std_logic lab=VSS}
-T {takes the first charge of the summing nodes in each track} 220 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 2660 0 0 {name=Mbpcin
+T {5 % wider, cancels most of the
+offset from its lower drain
+voltage} 3120 720 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 540 0 0 {name=Cvcmx model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {takes the first charge of the
+summing nodes in each track} 3340 580 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 400 0 0 {name=Mbpcin
 W=5.08
 L=0.3
 nf=1
@@ -726,8 +585,222 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2630 0 0 {name=l212 sig_type=std_logic lab=BPCT}
-C {lab_pin.sym} 800 2660 2 0 {name=l213 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 2690 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 2660 0 0 {name=l215 sig_type=std_logic lab=BPCT}
-T {one Minput finger at its density, gate at ground} 740 2730 0 0 0.2 0.2 {}
+T {one Minput finger at its density,
+gate at ground} 1080 460 0 0 0.18 0.18 {layer=8}
+N 0 0 4800 0 {lab=VDD}
+N 0 820 4800 820 {lab=VSS}
+N 160 260 300 260 {lab=IREF}
+N 3080 150 3080 230 {lab=BUFT}
+N 2980 230 3180 230 {lab=BUFT}
+N 3680 120 3680 680 {lab=PD}
+N 3600 400 3680 400 {lab=PD}
+N 3720 150 3720 650 {lab=PDB}
+N 460 500 560 500 {lab=VBN}
+N 700 400 800 400 {lab=VBP}
+N 980 470 1080 470 {lab=VBPC}
+N 1420 260 1520 260 {lab=VBNC}
+N 1700 400 1800 400 {lab=VCMO1}
+N 1980 400 2080 400 {lab=VCMB}
+N 2240 400 2340 400 {lab=VOCM}
+N 3180 470 3500 470 {lab=VCMX}
+N 300 150 300 260 {lab=IREF}
+N 300 370 300 260 {lab=IREF}
+N 260 400 260 370 {lab=IREF}
+N 260 370 300 370 {lab=IREF}
+N 460 370 300 370 {lab=IREF}
+N 300 650 300 430 {lab=REFS}
+N 700 150 700 400 {lab=VBP}
+N 660 120 660 150 {lab=VBP}
+N 660 150 700 150 {lab=VBP}
+N 700 650 700 400 {lab=VBP}
+N 980 230 980 150 {lab=BPCT}
+N 1140 370 1140 230 {lab=BPCT}
+N 1140 230 980 230 {lab=BPCT}
+N 980 290 980 470 {lab=VBPC}
+N 940 260 940 290 {lab=VBPC}
+N 940 290 980 290 {lab=VBPC}
+N 980 650 980 470 {lab=VBPC}
+N 1420 150 1420 260 {lab=VBNC}
+N 1420 370 1420 260 {lab=VBNC}
+N 1380 400 1380 370 {lab=VBNC}
+N 1380 370 1420 370 {lab=VBNC}
+N 1420 650 1420 430 {lab=BNCS}
+N 1380 680 1380 650 {lab=BNCS}
+N 1380 650 1420 650 {lab=BNCS}
+N 1700 150 1700 400 {lab=VCMO1}
+N 1700 650 1700 400 {lab=VCMO1}
+N 1660 680 1660 650 {lab=VCMO1}
+N 1660 650 1700 650 {lab=VCMO1}
+N 1980 150 1980 400 {lab=VCMB}
+N 1940 120 1940 150 {lab=VCMB}
+N 1940 150 1980 150 {lab=VCMB}
+N 1980 650 1980 400 {lab=VCMB}
+N 2240 260 2240 150 {lab=OCMT}
+N 2240 320 2240 400 {lab=VOCM}
+N 2240 480 2240 400 {lab=VOCM}
+N 2240 650 2240 540 {lab=OCMB}
+N 2520 230 2520 150 {lab=CMXT}
+N 2520 370 2520 290 {lab=CMXS}
+N 2520 430 2480 430 {lab=CMXR}
+N 2480 430 2480 400 {lab=CMXR}
+N 2520 510 2520 430 {lab=CMXR}
+N 2520 650 2520 570 {lab=CMXB}
+N 2980 650 2980 310 {lab=BUFD}
+N 3020 680 3020 650 {lab=BUFD}
+N 3020 650 2980 650 {lab=BUFD}
+N 3140 680 3020 680 {lab=BUFD}
+N 3380 510 3380 470 {lab=VCMX}
+N 3180 310 3180 470 {lab=VCMX}
+N 3220 280 3220 310 {lab=VCMX}
+N 3220 310 3180 310 {lab=VCMX}
+N 3180 650 3180 470 {lab=VCMX}
+N 460 430 460 500 {lab=VBN}
+N 660 680 660 500 {lab=VBN}
+N 660 500 560 500 {lab=VBN}
+N 300 90 300 0 {lab=VDD}
+N 700 90 700 0 {lab=VDD}
+N 980 90 980 0 {lab=VDD}
+N 1420 90 1420 0 {lab=VDD}
+N 1700 90 1700 0 {lab=VDD}
+N 1980 90 1980 0 {lab=VDD}
+N 2240 90 2240 0 {lab=VDD}
+N 2520 90 2520 0 {lab=VDD}
+N 3080 90 3080 0 {lab=VDD}
+N 3720 90 3720 0 {lab=VDD}
+N 3980 90 3980 0 {lab=VDD}
+N 4220 90 4220 0 {lab=VDD}
+N 4460 90 4460 0 {lab=VDD}
+N 300 710 300 820 {lab=VSS}
+N 700 710 700 820 {lab=VSS}
+N 1140 430 1140 820 {lab=VSS}
+N 980 710 980 820 {lab=VSS}
+N 1420 710 1420 820 {lab=VSS}
+N 1700 710 1700 820 {lab=VSS}
+N 1980 710 1980 820 {lab=VSS}
+N 2240 710 2240 820 {lab=VSS}
+N 2520 710 2520 820 {lab=VSS}
+N 2980 710 2980 820 {lab=VSS}
+N 3180 710 3180 820 {lab=VSS}
+N 3380 570 3380 820 {lab=VSS}
+N 3720 710 3720 820 {lab=VSS}
+N 3980 710 3980 820 {lab=VSS}
+N 4220 710 4220 820 {lab=VSS}
+N 4460 710 4460 820 {lab=VSS}
+N 4700 710 4700 820 {lab=VSS}
+N 260 120 240 120 {lab=PDB}
+N 300 120 300 90 {lab=VDD}
+N 260 680 240 680 {lab=PDB}
+N 300 680 300 710 {lab=VSS}
+N 420 400 400 400 {lab=PDB}
+N 700 120 700 90 {lab=VDD}
+N 700 680 700 710 {lab=VSS}
+N 940 120 920 120 {lab=VBP}
+N 980 120 980 90 {lab=VDD}
+N 1100 400 1080 400 {lab=VSS}
+N 1140 400 1140 370 {lab=BPCT}
+N 940 680 920 680 {lab=VBN}
+N 980 680 980 710 {lab=VSS}
+N 1380 120 1360 120 {lab=VBP}
+N 1420 120 1420 90 {lab=VDD}
+N 1420 680 1420 710 {lab=VSS}
+N 1660 120 1640 120 {lab=VBP}
+N 1700 120 1700 90 {lab=VDD}
+N 1700 680 1700 710 {lab=VSS}
+N 1980 120 1980 90 {lab=VDD}
+N 1940 680 1920 680 {lab=VBN}
+N 1980 680 1980 710 {lab=VSS}
+N 2200 120 2180 120 {lab=PD}
+N 2240 120 2240 90 {lab=VDD}
+N 2220 290 2200 290 {lab=VSS}
+N 2220 510 2200 510 {lab=VSS}
+N 2200 680 2180 680 {lab=PDB}
+N 2240 680 2240 710 {lab=VSS}
+N 2480 120 2460 120 {lab=PD}
+N 2520 120 2520 90 {lab=VDD}
+N 2500 260 2480 260 {lab=VSS}
+N 2520 400 2520 370 {lab=CMXS}
+N 2500 540 2480 540 {lab=VSS}
+N 2480 680 2460 680 {lab=PDB}
+N 2520 680 2520 710 {lab=VSS}
+N 3040 120 3020 120 {lab=VBP}
+N 3080 120 3080 90 {lab=VDD}
+N 2980 250 2980 230 {lab=BUFT}
+N 2940 280 2920 280 {lab=CMXR}
+N 2980 280 2980 250 {lab=BUFT}
+N 3180 250 3180 230 {lab=BUFT}
+N 3180 280 3180 250 {lab=BUFT}
+N 2980 680 2980 710 {lab=VSS}
+N 3180 680 3180 710 {lab=VSS}
+N 3720 120 3720 90 {lab=VDD}
+N 3720 680 3720 710 {lab=VSS}
+N 3940 120 3920 120 {lab=PDB}
+N 3980 150 3980 170 {lab=VBP}
+N 3980 120 3980 90 {lab=VDD}
+N 4180 120 4160 120 {lab=PDB}
+N 4220 150 4220 170 {lab=VBPC}
+N 4220 120 4220 90 {lab=VDD}
+N 4420 120 4400 120 {lab=PDB}
+N 4460 150 4460 170 {lab=VCMB}
+N 4460 120 4460 90 {lab=VDD}
+N 3980 650 3980 630 {lab=VBN}
+N 3940 680 3920 680 {lab=PD}
+N 3980 680 3980 710 {lab=VSS}
+N 4220 650 4220 630 {lab=VCMX}
+N 4180 680 4160 680 {lab=PD}
+N 4220 680 4220 710 {lab=VSS}
+N 4460 650 4460 630 {lab=VCMO1}
+N 4420 680 4400 680 {lab=PD}
+N 4460 680 4460 710 {lab=VSS}
+N 4700 650 4700 630 {lab=VBNC}
+N 4660 680 4640 680 {lab=PD}
+N 4700 680 4700 710 {lab=VSS}
+C {lab_pin.sym} 240 120 0 0 {name=l1 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 300 400 2 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 680 0 0 {name=l3 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 400 400 0 0 {name=l4 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 460 400 2 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 120 0 0 {name=l6 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 980 260 2 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 680 0 0 {name=l9 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1360 120 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1420 400 2 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1640 120 0 0 {name=l12 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1920 680 0 0 {name=l13 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2180 120 0 0 {name=l14 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2200 290 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 510 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 680 0 0 {name=l17 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 2460 120 0 0 {name=l18 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2480 260 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2480 540 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2460 680 0 0 {name=l21 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3020 120 0 0 {name=l22 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2980 230 2 0 {name=l23 sig_type=std_logic lab=BUFT}
+C {lab_pin.sym} 2920 280 0 0 {name=l24 sig_type=std_logic lab=CMXR}
+C {lab_pin.sym} 3180 230 0 0 {name=l25 sig_type=std_logic lab=BUFT}
+C {lab_pin.sym} 3920 120 0 0 {name=l26 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3980 170 2 0 {name=l27 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4160 120 0 0 {name=l28 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 4220 170 2 0 {name=l29 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 4400 120 0 0 {name=l30 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 4460 170 2 0 {name=l31 sig_type=std_logic lab=VCMB}
+C {lab_pin.sym} 3980 630 2 0 {name=l32 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3920 680 0 0 {name=l33 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4220 630 2 0 {name=l34 sig_type=std_logic lab=VCMX}
+C {lab_pin.sym} 4160 680 0 0 {name=l35 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4460 630 2 0 {name=l36 sig_type=std_logic lab=VCMO1}
+C {lab_pin.sym} 4400 680 0 0 {name=l37 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4700 630 2 0 {name=l38 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 4640 680 0 0 {name=l39 sig_type=std_logic lab=PD}
+C {lab_wire.sym} 1400 650 0 0 {name=l40 sig_type=std_logic lab=BNCS}
+C {lab_wire.sym} 1060 230 0 0 {name=l41 sig_type=std_logic lab=BPCT}
+C {lab_wire.sym} 3080 680 0 0 {name=l42 sig_type=std_logic lab=BUFD}
+C {lab_wire.sym} 2520 610 1 0 {name=l43 sig_type=std_logic lab=CMXB}
+C {lab_wire.sym} 2500 430 0 0 {name=l44 sig_type=std_logic lab=CMXR}
+C {lab_wire.sym} 2520 330 1 0 {name=l45 sig_type=std_logic lab=CMXS}
+C {lab_wire.sym} 2520 190 1 0 {name=l46 sig_type=std_logic lab=CMXT}
+C {lab_wire.sym} 2240 600 1 0 {name=l47 sig_type=std_logic lab=OCMB}
+C {lab_wire.sym} 2240 200 1 0 {name=l48 sig_type=std_logic lab=OCMT}
+C {lab_wire.sym} 3720 400 1 0 {name=l49 sig_type=std_logic lab=PDB}
+C {lab_wire.sym} 300 540 1 0 {name=l50 sig_type=std_logic lab=REFS}
