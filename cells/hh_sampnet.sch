@@ -4,49 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {Sampling capacitors and bottom-plate switches} 160 -120 0 0 0.6 0.6 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 0 80 0 0 {name=p3 lab=AP}
-C {iopin.sym} 0 120 0 0 {name=p4 lab=AN}
-C {iopin.sym} 0 160 0 0 {name=p5 lab=XP}
-C {iopin.sym} 0 200 0 0 {name=p6 lab=XN}
-C {iopin.sym} 0 240 0 0 {name=p7 lab=VCMX}
-C {ipin.sym} 0 280 0 0 {name=p8 lab=PH1E}
-C {ipin.sym} 0 320 0 0 {name=p9 lab=PH1EB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=Cs_p1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 170 0 0 {name=l1 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 200 230 0 0 {name=l2 sig_type=std_logic lab=AP}
-T {unit of Cs, 297 fF} 140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=Cs_p2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l5 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 620 230 0 0 {name=l6 sig_type=std_logic lab=AP}
-T {unit of Cs, 297 fF} 560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=Cs_p3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 0 {name=l9 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1040 230 0 0 {name=l10 sig_type=std_logic lab=AP}
-T {unit of Cs, 297 fF} 980 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 200 0 0 {name=Cs_p4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1460 170 0 0 {name=l13 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1460 230 0 0 {name=l14 sig_type=std_logic lab=AP}
-T {unit of Cs, 297 fF} 1400 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 200 0 0 {name=Cs_n1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1880 170 0 0 {name=l17 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1880 230 0 0 {name=l18 sig_type=std_logic lab=AN}
-T {unit of Cs, 297 fF} 1820 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 200 0 0 {name=Cs_n2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 170 0 0 {name=l21 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2300 230 0 0 {name=l22 sig_type=std_logic lab=AN}
-T {unit of Cs, 297 fF} 2240 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cs_n3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 470 0 0 {name=l25 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 200 530 0 0 {name=l26 sig_type=std_logic lab=AN}
-T {unit of Cs, 297 fF} 140 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 500 0 0 {name=Cs_n4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l29 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 620 530 0 0 {name=l30 sig_type=std_logic lab=AN}
-T {unit of Cs, 297 fF} 560 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=Mbottom
+T {Sampling capacitors and bottom-plate switches} 60 -160 0 0 0.6 0.6 {}
+C {iopin.sym} 60 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 60 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 200 320 0 0 {name=p3 lab=AP}
+C {iopin.sym} 1400 320 2 0 {name=p4 lab=AN}
+C {iopin.sym} 430 100 3 0 {name=p5 lab=XP}
+C {iopin.sym} 1170 100 3 0 {name=p6 lab=XN}
+C {iopin.sym} 800 600 1 0 {name=p7 lab=VCMX}
+C {ipin.sym} 800 140 1 0 {name=p8 lab=PH1E}
+C {ipin.sym} 540 700 3 0 {name=p9 lab=PH1EB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 140 1 0 {name=Cs_p1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 330 165 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 260 1 0 {name=Cs_p2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 330 285 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 380 1 0 {name=Cs_p3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 330 405 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 500 1 0 {name=Cs_p4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 330 525 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 140 3 1 {name=Cs_n1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 1110 165 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 3 1 {name=Cs_n2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 1110 285 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 380 3 1 {name=Cs_n3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 1110 405 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 3 1 {name=Cs_n4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {unit of Cs, 297 fF} 1110 525 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 3 1 {name=Mbottom
 W=72
 L=0.15
 nf=12
@@ -60,12 +44,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 470 0 0 {name=l33 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1020 500 2 0 {name=l34 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1060 530 0 0 {name=l35 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1060 500 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {30 ohm at VCMX, ss 85 C} 980 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 500 0 0 {name=Mcm_p
+T {30 ohm at VCMX, ss 85 C} 720 250 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 720 420 0 1 {name=Mcm_p
 W=2
 L=0.15
 nf=1
@@ -79,12 +59,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 470 0 0 {name=l39 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1440 500 2 0 {name=l40 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1480 530 0 0 {name=l41 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 1480 500 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {carries common mode only, 1.6 kohm} 1400 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 500 0 0 {name=Mcm_n
+T {carries common mode only, 1.6 kohm} 600 470 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 880 420 0 0 {name=Mcm_n
 W=2
 L=0.15
 nf=1
@@ -98,16 +74,41 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1900 470 0 0 {name=l45 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1860 500 2 0 {name=l46 sig_type=std_logic lab=PH1E}
-C {lab_pin.sym} 1900 530 0 0 {name=l47 sig_type=std_logic lab=VCMX}
-C {lab_pin.sym} 1900 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {carries common mode only, 1.6 kohm} 1820 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 500 0 0 {name=Ccancel_p model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 470 0 0 {name=l51 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2300 530 0 0 {name=l52 sig_type=std_logic lab=PH1EB}
-T {PH1EB kick cancels the common-mode step} 2240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=Ccancel_n model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l55 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 200 830 0 0 {name=l56 sig_type=std_logic lab=PH1EB}
-T {PH1EB kick cancels the common-mode step} 140 860 0 0 0.2 0.2 {}
+T {carries common mode only, 1.6 kohm} 840 470 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 620 0 0 {name=Ccancel_p model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
+T {PH1EB kick cancels the common-mode
+step} 500 680 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 620 0 1 {name=Ccancel_n model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
+T {PH1EB kick cancels the common-mode
+step} 940 680 0 0 0.18 0.18 {layer=8}
+N 370 140 370 500 {lab=AP}
+N 1230 140 1230 500 {lab=AN}
+N 430 100 430 140 {lab=XP}
+N 1170 100 1170 140 {lab=XN}
+N 200 320 370 320 {lab=AP}
+N 1400 320 1230 320 {lab=AN}
+N 430 140 430 500 {lab=XP}
+N 1170 140 1170 500 {lab=XN}
+N 430 220 770 220 {lab=XP}
+N 1170 220 830 220 {lab=XN}
+N 430 500 540 500 {lab=XP}
+N 540 500 540 590 {lab=XP}
+N 1170 500 1060 500 {lab=XN}
+N 1060 500 1060 590 {lab=XN}
+N 700 450 700 520 {lab=VCMX}
+N 700 520 800 520 {lab=VCMX}
+N 900 450 900 520 {lab=VCMX}
+N 900 520 800 520 {lab=VCMX}
+N 800 520 800 600 {lab=VCMX}
+N 740 420 860 420 {lab=PH1E}
+N 800 140 800 180 {lab=PH1E}
+N 540 650 540 700 {lab=PH1EB}
+N 1060 650 1060 700 {lab=PH1EB}
+N 700 390 700 220 {lab=XP}
+N 900 390 900 220 {lab=XN}
+N 800 220 800 240 {lab=VSS}
+C {lab_pin.sym} 1060 700 3 0 {name=l1 sig_type=std_logic lab=PH1EB}
+C {lab_pin.sym} 800 240 2 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 420 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 420 2 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 800 420 0 0 {name=l5 sig_type=std_logic lab=PH1E}
