@@ -27,7 +27,7 @@ spiceprefix=X
 }
 T {34 ohm at ss 85 C, limit 40} 500 780 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=Cboot model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {1 pF, boost 0.88 of VDD} 110.5 280 0 0 0.18 0.18 {layer=8}
+T {1 pF, boost 0.88 of VDD} 110 280 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 280 120 0 0 {name=Mcharge
 W=4
 L=0.15

@@ -573,7 +573,7 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 700 0 0 {name=Cload_p model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 T {output-stage noise falls as 1/CL} 2450 680 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 700 0 0 {name=Cload_n model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-T {output-stage noise falls as 1/CL} 202.0 680 0 0 0.18 0.18 {layer=8}
+T {output-stage noise falls as 1/CL} 202 680 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 1160 0 0 {name=Mrzsinksource
 W=11.25
 L=0.5
