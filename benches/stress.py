@@ -42,6 +42,9 @@ START_NS = 100.0
 
 PAIRS = ["gate-source", "gate-drain", "drain-source", "gate-bulk"]
 
+# PH1E and PH1EB reach no bootstrapped switch, so they have columns of their own.
+EXTRA_PHASES = ["phase_ph1e", "phase_ph1eb"]
+
 
 def nets():
     found = []
@@ -53,7 +56,25 @@ def nets():
 
 
 def columns():
-    return [f"{instance}_{net}" for instance in INSTANCES for net in nets()]
+    return [f"{instance}_{net}" for instance in INSTANCES for net in nets()] + EXTRA_PHASES
+
+
+def phase_swing(table):
+    """Largest swing of a phase line from the opposite rail: (value, column, index).
+
+    A phase line that rises above VDD or dips below VSS puts more than the supply across
+    its driver and across every gate that it drives, so max(V - VSS, VDD - V) is read.
+    """
+    vdd = table["input_p_vdd"]
+    vss = table["input_p_vss"]
+    lines = [f"{instance}_{phase}" for instance in ("input_p", "flip_p") for phase in ("on", "onb")]
+    best = None
+    for name in lines + EXTRA_PHASES:
+        swing = np.maximum(table[name] - vss, vdd - table[name])
+        index = int(swing.argmax())
+        if best is None or swing[index] > best[0]:
+            best = (float(swing[index]), name, index)
+    return best
 
 
 def device_stress(terminals, kind):
@@ -146,6 +167,9 @@ def main(argv=None):
     forward_max = max(row[3] for row in rows)
     print(f"worst: {instance} {name} {pair} {value:.4f} V at {time[index] * 1e9:.3f} ns")
     print(f"vmax_v = {value:.6g}")
+    swing, line, swing_index = phase_swing(table)
+    print(f"phase line: {line} swings {swing:.4f} V from the opposite rail at {time[swing_index] * 1e9:.3f} ns")
+    print(f"phase_swing_v = {swing:.6g}")
     print(f"junction_fwd_v = {forward_max:.6g}")
     return 0
 

@@ -29,6 +29,7 @@ set wr_vecnames
 * nets of the four bootstrapped switches
 save v(vdd) v(vss) v(inp) v(inn) v(outp) v(outn)
 save v(xdut.xbody.xcore.ap) v(xdut.xbody.xcore.an) v(xdut.xbody.ph1) v(xdut.xbody.ph1b) v(xdut.xbody.ph2) v(xdut.xbody.ph2b)
+save v(xdut.xbody.ph1e) v(xdut.xbody.ph1eb)
 save v(xdut.xbody.xcore.xinput_p_gate) v(xdut.xbody.xcore.xinput_p_top) v(xdut.xbody.xcore.xinput_p_bottom) v(xdut.xbody.xcore.xinput_p_lift) v(xdut.xbody.xcore.xinput_p_guard) v(xdut.xbody.xcore.xinput_p_release)
 save v(xdut.xbody.xcore.xinput_n_gate) v(xdut.xbody.xcore.xinput_n_top) v(xdut.xbody.xcore.xinput_n_bottom) v(xdut.xbody.xcore.xinput_n_lift) v(xdut.xbody.xcore.xinput_n_guard) v(xdut.xbody.xcore.xinput_n_release)
 save v(xdut.xbody.xcore.xflip_p_gate) v(xdut.xbody.xcore.xflip_p_top) v(xdut.xbody.xcore.xflip_p_bottom) v(xdut.xbody.xcore.xflip_p_lift) v(xdut.xbody.xcore.xflip_p_guard) v(xdut.xbody.xcore.xflip_p_release)
@@ -85,10 +86,15 @@ let flip_n_onb = v(xdut.xbody.ph2b)
 let flip_n_vdd = v(vdd)
 let flip_n_vss = v(vss)
 
+* bottom-plate phases, read with the other phase lines for their swing
+let phase_ph1e = v(xdut.xbody.ph1e)
+let phase_ph1eb = v(xdut.xbody.ph1eb)
+
 * record for the stress reader, every time point kept
 wrdata stress.txt input_p_gate input_p_top input_p_bottom input_p_lift input_p_guard input_p_release input_p_in input_p_out input_p_on input_p_onb input_p_vdd input_p_vss
 + input_n_gate input_n_top input_n_bottom input_n_lift input_n_guard input_n_release input_n_in input_n_out input_n_on input_n_onb input_n_vdd input_n_vss
 + flip_p_gate flip_p_top flip_p_bottom flip_p_lift flip_p_guard flip_p_release flip_p_in flip_p_out flip_p_on flip_p_onb flip_p_vdd flip_p_vss
 + flip_n_gate flip_n_top flip_n_bottom flip_n_lift flip_n_guard flip_n_release flip_n_in flip_n_out flip_n_on flip_n_onb flip_n_vdd flip_n_vss
++ phase_ph1e phase_ph1eb
 .endc
 .end

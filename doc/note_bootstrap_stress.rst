@@ -90,3 +90,10 @@ Gate to 0.3 V over IN or OUT, ss          0.11-0.13 ns    0.20-0.21 ns
 ========================================  ==============  ==============
 
 Turn-off stays inside the non-overlap of PH1 and PH2 (0.37 ns at ff, 0.74 ns at ss, doc/note_clock_timing.rst).
+
+Phase lines
+-----------
+
+The phase drivers' outputs overshoot VDD and dip below VSS at each edge, through their coupling to the core's buses, and before the buses were reordered PH2 reached 2.115 V at ff_cold. The stress bench therefore also reads the six phase lines and prints ``stress.phase_swing_v``, the largest of V - VSS and VDD - V over every line. Row ``phase_swing`` holds it to 2.08 V at every corner. Both the clock generator's output devices and every gate that a phase drives (the switches of hh_cmfb and hh_ota among them) see at most this voltage. The clock generator's inner nodes drive only gates inside the cell and are not read.
+
+``signoff sim signoff/hastyhold.toml stress --corner ff_cold`` on the extracted core reads phase_swing_v = 2.059 V (PH1EB), with vmax_v = 2.036 V.

@@ -123,3 +123,25 @@ def test_start_after_record_fails():
                              "--start", "500"], capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
+
+
+# phase-line swing
+@pytest.mark.parametrize("first, second", [(2.05, -0.28), (2.10, -0.20)])
+def test_phase_swing_worst_in_either_order(first, second):
+    # VDD 1.8 V: PH2 at 2.05 V swings 2.05 V from VSS, PH1E at -0.28 V swings 2.08 V from VDD,
+    # so PH1E is the worse in the first case and PH2 in the second
+    table = idle_table()
+    table["flip_p_on"][1] = first
+    table["phase_ph1e"][2] = second
+    value, line, index = stress.phase_swing(table)
+    print("phase swing", value, line, index)
+    expected = max(first, 1.8 - second)
+    assert value == pytest.approx(expected)
+    assert (line, index) == (("flip_p_on", 1) if first > 1.8 - second else ("phase_ph1e", 2))
+
+
+def test_known_record_prints_phase_swing():
+    # every phase line sits at 0 V under VDD 1.8 V
+    result = run_reader("stress_known.txt")
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["phase_swing_v"]) == pytest.approx(1.8, abs=1e-6)
