@@ -28,3 +28,8 @@ The flip switches opened as soon as PH2 fell, 0.09 to 0.24 ns after the CLK rise
 The PH2 gate now takes a copy of CLK delayed by five inverters at L = 0.3 um (Mholddelay1 to Mholddelay5) in series with CLK in its pull-down (Mnor2_n4) and in parallel in its pull-up (Mnor2_p4). Only the falling edge of PH2 is delayed, so the hold starts as before. PH1 and PH1E wait for PH2 through the non-overlap chain, so they rise later by the same amount and the track phase is about 1 ns shorter, which the tracking row does not feel.
 
 With the real phase loads of the whole circuit the PH1-to-PH2 non-overlap then read 0.297 ns at ff_cold, below the 0.3 ns of the phase plan. Mgap11_n, which pulls late1 down when PH1B rises, now has L = 0.7 um, which adds about 70 ps there. The func bench prints every phase edge from the whole circuit, and rows hold the PH2 fall, both non-overlaps and the PH1E lead at every corner. At ff_cold (schematic, ``signoff sim signoff/hastyhold.toml func --corner ff_cold``) PH2 falls 0.58 ns after the CLK rise, the non-overlaps are 0.34 and 0.36 ns, the PH1E lead is 0.22 ns and the held output moves 9 uV in the 0.5 ns after the rise. The table above is from the first cut and is kept for its comparison of the corners.
+
+Both ends of the windows
+------------------------
+
+The phase plan gives windows, not only floors: 0.3 to 1.0 ns of non-overlap on each side and a PH1E lead of 0.2 to 0.5 ns. Rows nonoverlap_rise, nonoverlap_fall and ph1e_lead hold both ends. The slow, cold corner sits at the top of the lead window: ``signoff sim signoff/hastyhold.toml func --corner ss_cold`` on the extracted core reads lead_ns = 0.4994 ns, 0.6 ps inside its end, with gap_fall_ns = 0.872 ns. A longer lead at that corner would widen the time between the sampling instant and the input switches' opening, so you should treat this row as the first to watch when the clock generator changes.
