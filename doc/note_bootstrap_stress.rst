@@ -97,3 +97,8 @@ Phase lines
 The phase drivers' outputs overshoot VDD and dip below VSS at each edge, through their coupling to the core's buses, and before the buses were reordered PH2 reached 2.115 V at ff_cold. The stress bench therefore also reads the six phase lines and prints ``stress.phase_swing_v``, the largest of V - VSS and VDD - V over every line. Row ``phase_swing`` holds it to 2.08 V at every corner. Both the clock generator's output devices and every gate that a phase drives (the switches of hh_cmfb and hh_ota among them) see at most this voltage. The clock generator's inner nodes drive only gates inside the cell and are not read.
 
 ``signoff sim signoff/hastyhold.toml stress --corner ff_cold`` on the extracted core reads phase_swing_v = 2.059 V (PH1EB), with vmax_v = 2.036 V.
+
+Junction forward bias
+---------------------
+
+While the gate charges, Mcharge's source (VDD) sits above its well (the top plate) for a moment, and the stress bench prints that forward bias as ``stress.junction_fwd_v``. The sign-off run of commit f7d9515 on the extracted core read 0.46 V at ff_cold, 0.40 V at tt, 0.35 V at ss_hot and 0.30 V at ss_cold. The highest value comes at -40 C, where a junction needs about 0.8 V to conduct, and at 85 C the bias is only 0.35 V. Row ``bootstrap_junction`` holds it to 0.5 V at every corner, under the turn-on of a junction at 85 C.
