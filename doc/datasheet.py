@@ -140,8 +140,8 @@ def read_configuration(path):
             for key in ("name", "figure", "unit"):
                 if key not in spec:
                     raise DatasheetError(f"{path}: a [[spec]] has no {key}")
-            if ("min" in spec) == ("max" in spec):
-                raise DatasheetError(f"{path}: row {spec['name']} needs exactly one of min and max")
+            if "min" not in spec and "max" not in spec:
+                raise DatasheetError(f"{path}: row {spec['name']} has neither min nor max")
             rows.append(dict(spec))
     if not rows:
         raise DatasheetError(f"{path}: no [[spec]] rows")
@@ -252,10 +252,16 @@ def read_commit(path):
 
 
 def pick_worst(row, entries):
-    """Worst entry of a row: the largest against a max, the smallest against a min."""
+    """Worst entry of a row: the largest against a max, the smallest against a min, the nearest to
+    either end of a window."""
     if not entries:
         raise DatasheetError(f"row {row['name']}: no results")
-    if "max" in row:
+    if "max" in row and "min" in row:
+        def window_margin(entry):
+            return min(entry[1] - row["min"], row["max"] - entry[1])
+        where, value, _ = min(entries, key=window_margin)
+        margin = window_margin((where, value))
+    elif "max" in row:
         where, value, _ = max(entries, key=lambda entry: entry[1])
         margin = row["max"] - value
     else:
@@ -634,6 +640,8 @@ def table(header, lines):
 
 
 def limit_text(row):
+    if "max" in row and "min" in row:
+        return f"{number(row['min'])} to {number(row['max'])}"
     return f"at most {number(row['max'])}" if "max" in row else f"at least {number(row['min'])}"
 
 

@@ -142,6 +142,16 @@ def test_worst_of_min_row_in_both_orders():
         assert margin == pytest.approx(35.0)
 
 
+def test_worst_of_window_row_in_both_orders():
+    # 0.35 ns is 0.05 ns above the floor, 0.97 ns only 0.03 ns under the ceiling
+    row = {"name": "nonoverlap_fall", "min": 0.3, "max": 1.0}
+    for pairs in ((("ff_cold", 0.35), ("ss_cold", 0.97)), (("ss_cold", 0.97), ("ff_cold", 0.35))):
+        where, value, margin = datasheet.pick_worst(row, entries(*pairs))
+        assert (where, value) == ("ss_cold", 0.97)
+        assert margin == pytest.approx(0.03)
+    assert datasheet.limit_text(row) == "0.3 to 1"
+
+
 def test_missed_limit_has_negative_margin():
     _, _, margin = datasheet.pick_worst({"name": "pm", "min": 60}, entries(("tt", 57.0), ("ss_hot", 65.0)))
     assert margin == pytest.approx(-3.0)
