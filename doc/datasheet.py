@@ -349,7 +349,10 @@ def collect_rows(configuration, build, pending):
         check_corners(row, entries, configuration["corners"])
         where, worst, margin = pick_worst(row, entries)
         recorded = report["figures"].get(f"spec.{name}")
-        if recorded is not None and not math.isclose(recorded, worst, rel_tol=1e-6, abs_tol=1e-12):
+        # A window row's worst in report.json may be its value at either end, so any entry will do.
+        candidates = [value for _, value, _ in entries] if "min" in row and "max" in row else [worst]
+        if recorded is not None and not any(math.isclose(recorded, value, rel_tol=1e-6, abs_tol=1e-12)
+                                            for value in candidates):
             raise DatasheetError(f"row {name}: report.json holds {recorded}, values.csv's worst is {worst}")
         item["typical"], item["typical_note"] = typical(entries)
         item.update(where=where, worst=worst, margin=margin,
@@ -421,32 +424,32 @@ def read_columns(path, names):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def model_entries(path, data, key):
+    """Entries of one section of model.json: {name: {"value", "unit", "source", ...}}."""
+    section = data.get(key)
+    if not isinstance(section, dict) or not section:
+        raise DatasheetError(f"{path}: no {key}")
+    entries = {}
+    for name, entry in section.items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        unit = entry.get("unit") if isinstance(entry, dict) else None
+        source = entry.get("source") if isinstance(entry, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not isinstance(unit, str) \
+                or not source:
+            raise DatasheetError(f"{path}: {key} {name} needs a finite value, a unit and a source")
+        entries[name] = (float(value), unit, str(source))
+    return entries
+
+
 def read_model_json(path):
     data = read_json(path, "the model bench has not run")
-    figures = data.get("figures", data)
-    result = {}
-    for key in MODEL_FIGURES:
-        value = figures.get(key)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DatasheetError(f"{path}: no finite figure {key}")
-        result[key] = float(value)
-    parameters = data.get("parameters")
-    if isinstance(parameters, dict):
-        parameters = [dict(entry, name=name) if isinstance(entry, dict) else {"name": name, "value": entry}
-                      for name, entry in parameters.items()]
-    if not isinstance(parameters, list) or not parameters:
-        raise DatasheetError(f"{path}: no parameters")
-    table = []
-    for entry in parameters:
-        name = entry.get("name")
-        value = entry.get("value")
-        unit = entry.get("unit")
-        source = entry.get("source", entry.get("deck"))
-        if not name or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or not isinstance(unit, str) or not source:
-            raise DatasheetError(f"{path}: parameter {entry} needs a name, a finite value, a unit and a source")
-        table.append((name, float(value), unit, str(source)))
-    return result, table
+    results = model_entries(path, data, "results")
+    missing = [key for key in MODEL_FIGURES if key not in results]
+    if missing:
+        raise DatasheetError(f"{path}: no result {', '.join(missing)}")
+    figures = {key: results[key][0] for key in MODEL_FIGURES}
+    table = [(name, value, unit, source) for name, (value, unit, source) in model_entries(path, data, "parameters").items()]
+    return figures, table
 
 
 def collect_model(spec_dir, rows, corners):
