@@ -1,0 +1,112 @@
+"""Block runs for the model"""
+
+import math
+import os
+import re
+import subprocess
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
+
+# ngspice prints these for a deck that did not run as written
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|no such vector|"
+                        r"could not find|unknown (subckt|model|parameter)|timestep too small|"
+                        r"singular matrix|convergence failed", re.IGNORECASE | re.MULTILINE)
+
+
+class BlockError(Exception):
+    pass
+
+
+def write_deck(name, directory, header, netlist):
+    """Deck NAME from benches/model with the corner's header and cells ahead of its body."""
+    with open(os.path.join(DECKS, name + ".sp")) as handle:
+        title = handle.readline()
+        body = handle.read()
+    body = body.replace("$ROOT", ROOT)
+    path = os.path.join(directory, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(title)
+        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.write(body)
+    return path
+
+
+def run_deck(name, directory, header, netlist, outputs=()):
+    """Run one block deck in DIRECTORY; fail on a non-zero exit or an error in its log.
+
+    OUTPUTS are removed first, because some decks append to them.
+    """
+    for output in outputs:
+        path = os.path.join(directory, output)
+        if os.path.exists(path):
+            os.remove(path)
+    deck = write_deck(name, directory, header, netlist)
+    log = os.path.join(directory, name + ".log")
+    print(f"blocks: running {name} in {directory}", flush=True)
+    start = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    print(f"blocks: {name} took {time.time() - start:.0f} s", flush=True)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    found = LOG_ERRORS.search(text)
+    if found:
+        line = text[found.start():].splitlines()[0].strip()
+        raise BlockError(f"{name}: {line} (see {log})")
+    return log
+
+
+def read_values(path, keys):
+    """NAME VALUE lines; every key in KEYS must be there and finite."""
+    if not os.path.isfile(path):
+        raise BlockError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise BlockError(f"{path}:{number}: expected a name and a number: {line.strip()}")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise BlockError(f"{path}:{number}: not a number: {line.strip()}")
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise BlockError(f"{path}: missing {missing}")
+    bad = [key for key in keys if not math.isfinite(values[key])]
+    if bad:
+        raise BlockError(f"{path}: not finite: {bad}")
+    return values
+
+
+def read_rows(path, columns, minimum=2):
+    """Rows of COLUMNS numbers each, at least MINIMUM of them."""
+    if not os.path.isfile(path):
+        raise BlockError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise BlockError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BlockError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < minimum:
+        raise BlockError(f"{path}: {len(rows)} rows, need {minimum}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: non-finite value")
+    return data
