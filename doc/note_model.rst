@@ -34,7 +34,7 @@ The model in ``model/`` computes the held differential output of every sample fr
 Second harmonic
 ---------------
 
-Perfectly matched halves give no second harmonic, and the transistors' 64-sample record shows one 97 dB down at tt. It comes through the output common mode. The held common mode moves with the square of the held value and with the value held before, by about 1.9 mV at twice the tone frequency at tt, because the CMFB capacitors carry charge from one hold into the next and track leaves part of the last output on the outputs. The extracted core has 1.6 fF more wiring on XP than on XN and unequal cross capacitance between each summing node and the other side's bottom plate, so a common-mode step at the outputs leaves a differential step of about 0.3 % of it. Three runs agree on that ratio at tt: the held values of the CI sfdr record regressed on their common mode (0.0033), the step-level sequence (0.0030) and the in-phase injection of the frozen hold (0.0031). The model takes the last.
+Perfectly matched halves give no second harmonic, and the transistors' 64-sample record shows one 97 dB down at tt. It comes through the output common mode. The held common mode moves with the square of the held value and with the value held before, by about 1.9 mV at twice the tone frequency at tt, because the CMFB capacitors carry charge from one hold into the next and track leaves part of the last output on the outputs. The extracted core has 1.6 fF more wiring on XP than on XN and unequal cross capacitance between each summing node and the other side's bottom plate, so a common-mode step at the outputs leaves a differential step of about 0.3 % of it. Three runs give that ratio at tt: the held values of the CI sfdr record regressed on their common mode (0.0033), the held levels of the step-level sequence (0.0031) and the in-phase injection of the frozen hold (0.0031). The model takes the last, which reads 0.0030 to 0.0031 at every corner.
 
 Block decks
 -----------
@@ -73,3 +73,96 @@ If you change only the Python model, you can rerun it on a finished run folder w
 
     SIGNOFF_DIR=FOLDER SIGNOFF_HEADER=FOLDER/header.spice SIGNOFF_NETLIST=FOLDER/cells.spice \
     SIGNOFF_CORNER=tt python3 -m model.bench --reread
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/hastyhold.toml model --corner C --samples 0``, with the core from its C-only extraction and the other blocks from their schematics. The transistor figures are the extracted circuit's, every other figure is the model's, and each parameter is the block's at that corner. The row model_agreement is met at tt and ff_cold and missed at ss_hot and ss_cold (``doc/note_model_agreement.rst``). The stretch row sndr_model is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``sndr_transistor_db`` (dB)
+     - 96.66
+     - 99.61
+     - 95.11
+     - 94.46
+   * - ``sndr_model_db``, noise off (dB)
+     - 98.21
+     - 103.17
+     - 100.82
+     - 95.66
+   * - ``sndr_err_db`` (dB, at most 2.0)
+     - 1.55
+     - 3.56
+     - 5.71
+     - 1.19
+   * - ``sndr4k_db``, noise on (dB, at least 59)
+     - 65.66
+     - 65.43
+     - 67.31
+     - 66.21
+   * - ``a0_db`` at zero output (dB)
+     - 82.65
+     - 75.96
+     - 80.75
+     - 86.79
+   * - ``a0_swing_db`` at +/-0.55 V out (dB)
+     - 82.04
+     - 74.93
+     - 80.00
+     - 86.41
+   * - ``beta_gbw_mhz`` (MHz)
+     - 114.5
+     - 90.8
+     - 107.7
+     - 146.5
+   * - ``pm_deg`` (deg)
+     - 71.1
+     - 70.8
+     - 75.7
+     - 72.2
+   * - ``slew_v_per_us`` (V/us, differential)
+     - 204
+     - 184
+     - 169
+     - 223
+   * - ``ron_p_low_ohm``, ``ron_p_mid_ohm``, ``ron_p_high_ohm`` (ohm)
+     - 20.4, 21.3, 22.1
+     - 30.8, 32.6, 34.5
+     - 22.1, 23.5, 25.0
+     - 11.1, 11.4, 11.8
+   * - ``r_bottom_ohm`` (ohm)
+     - 15.7
+     - 28.1
+     - 22.1
+     - 7.9
+   * - ``cs_p_pf`` (pF)
+     - 1.181
+     - 1.338
+     - 1.338
+     - 1.035
+   * - ``injection_mv`` (mV)
+     - -0.461
+     - -0.420
+     - -0.433
+     - -0.487
+   * - ``cm_to_dm``
+     - 0.00306
+     - 0.00307
+     - 0.00300
+     - 0.00303
+   * - ``noise_uv`` (uV rms)
+     - 165.1
+     - 169.6
+     - 136.7
+     - 155.1
+
+The INN switch reads the same as the INP switch to 0.01 ohm at every level. The bench prints the remaining parameters (the common-mode terms, the hold window and the PH1E delay, the wiring capacitance of each node) and ``model.json`` keeps them with their units and decks.
+
+One run takes about 20 minutes with two corners running at once on the shared 8-core machine: 7 to 8.5 minutes for the three block decks (switch 35 s, hold 130 s, sequence 4 to 5 minutes) and 11 to 13 minutes for the transistor record.

@@ -33,6 +33,17 @@ FULL_SCALE = 1.0
 AMPLITUDES_DBFS = np.arange(-40.0, 0.5, 2.0)
 NOISE_SEED = 1
 
+# where each figure comes from, for model.json
+SOURCES = {
+    "switch": "benches/model/switch.sp",
+    "hold": "benches/model/hold.sp",
+    "sequence": "benches/model/sequence.sp",
+    "record": "benches/model/record.sp",
+    "extracted core": "hh_core extraction in the corner's cells",
+    "switch and extracted core": "benches/model/switch.sp and the hh_core extraction",
+    "model": "model/track_hold.py",
+}
+
 BLOCKS = {
     "switch": ["ron.txt", "injection.txt", "switch.txt"],
     "hold": ["block.txt", "holds.txt", "transfer.txt", "loop_dm_v.txt", "loop_dm_i.txt"],
@@ -238,12 +249,12 @@ def run(directory, netlist, corner, simulate=True):
     rate = 1 / PERIOD
     bins, long_dbc = spectrum.relative_db(held_long, LONG_CYCLES)
     write_columns(os.path.join(directory, "spectrum4k.txt"), ["frequency_hz", "power_dbc"],
-                  [bins * rate / LONG_COUNT, long_dbc],
+                  [bins[1:] * rate / LONG_COUNT, long_dbc[1:]],
                   f"written by model/bench.py: model, {LONG_COUNT} samples, noise on, {corner}")
     bins, transistor_dbc = spectrum.relative_db(held_transistor, RECORD_CYCLES)
     _, model_dbc = spectrum.relative_db(held_model, RECORD_CYCLES)
     write_columns(os.path.join(directory, "spectrum64.txt"), ["frequency_hz", "transistor_dbc", "model_dbc"],
-                  [bins * rate / RECORD_COUNT, transistor_dbc, model_dbc],
+                  [bins[1:] * rate / RECORD_COUNT, transistor_dbc[1:], model_dbc[1:]],
                   f"written by model/bench.py: extracted-core transistors and model with noise off, {corner}")
     write_columns(os.path.join(directory, "sndr_amplitude.txt"), ["amplitude_dbfs", "sndr_db"],
                   [AMPLITUDES_DBFS, sweep],
@@ -260,10 +271,12 @@ def run(directory, netlist, corner, simulate=True):
         "sfdr_model_dbc": Parameter(sfdr_model, "dBc", "model", "model with noise off, 64 samples"),
         "sfdr4k_dbc": Parameter(sfdr_long, "dBc", "model", f"model with noise on, {LONG_COUNT} samples"),
     }
+    def described(entries):
+        return {name: dict(entry.as_dict(), deck=SOURCES[entry.source]) for name, entry in entries.items()}
+
     with open(os.path.join(directory, "model.json"), "w") as handle:
         json.dump({"corner": corner, "written_by": "model/bench.py",
-                   "results": {name: entry.as_dict() for name, entry in results.items()},
-                   "parameters": {name: entry.as_dict() for name, entry in figures.items()}}, handle, indent=1)
+                   "results": described(results), "parameters": described(figures)}, handle, indent=1)
 
     for name, entry in list(results.items()) + list(figures.items()):
         print(f"{name} = {entry.value:.6g}")
