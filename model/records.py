@@ -8,6 +8,7 @@ import numpy as np
 from .blocks import ROOT, BlockError
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import frozen  # noqa: E402
 import measure  # noqa: E402
 
 SEQUENCE_RECORD = measure.RECORD + ["ph1e", "ph2"]
@@ -90,7 +91,6 @@ def transistor_record(directory, skip, count):
 
 def read_loop(directory):
     """Differential loop gain of the frozen hold from its two injections."""
-    import frozen
     try:
         return frozen.read_loop(os.path.join(directory, "loop_dm"))
     except measure.MeasureError as error:
@@ -98,7 +98,6 @@ def read_loop(directory):
 
 
 def phase_margin(frequency, loop):
-    import frozen
     try:
         return frozen.phase_margin(frequency, loop)
     except measure.MeasureError as error:
