@@ -56,7 +56,7 @@ The model bench is ``python3 -m model.bench``, a command bench in ``signoff/hast
    * - ``sequence.sp``
      - the whole circuit, 24 DC levels, each held once
      - the common-mode terms, the PH1E and PH2 delays and the hold window
-   * - ``record.sp``
+   * - ``benches/sfdr.sp``
      - the whole circuit with the sfdr stimulus of ``benches/sfdr.sp``
      - the transistor record, read by ``benches/measure.py sfdr``
 

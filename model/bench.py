@@ -38,7 +38,7 @@ SOURCES = {
     "switch": "benches/model/switch.sp",
     "hold": "benches/model/hold.sp",
     "sequence": "benches/model/sequence.sp",
-    "record": "benches/model/record.sp",
+    "record": "benches/sfdr.sp",
     "extracted core": "hh_core extraction in the corner's cells",
     "switch and extracted core": "benches/model/switch.sp and the hh_core extraction",
     "model": "model/track_hold.py",

@@ -21,12 +21,19 @@ class BlockError(Exception):
     pass
 
 
+# the transistor record is the sfdr bench's own deck
+DECK_FILES = {"record": os.path.join(ROOT, "benches", "sfdr.sp")}
+
+# the corner's cells bring the extracted core, so a deck's own copy of it is dropped
+CORE_INCLUDE = re.compile(r"^\.include \$ROOT/cells/hh_core\.spice\n", re.MULTILINE)
+
+
 def write_deck(name, directory, header, netlist):
-    """Deck NAME from benches/model with the corner's header and cells ahead of its body."""
-    with open(os.path.join(DECKS, name + ".sp")) as handle:
+    """Deck NAME with the corner's header and cells ahead of its body."""
+    with open(DECK_FILES.get(name, os.path.join(DECKS, name + ".sp"))) as handle:
         title = handle.readline()
         body = handle.read()
-    body = body.replace("$ROOT", ROOT)
+    body = CORE_INCLUDE.sub("", body).replace("$ROOT", ROOT)
     path = os.path.join(directory, name + ".sp")
     with open(path, "w") as handle:
         handle.write(title)

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(otap) v(otan) i(vprobe_p) i(vprobe_n) v(temperature) v(node_xp) v(node_xn) v(node_vcmfb)
 + v(node_gate_p) v(node_top_p) v(node_gate_n) v(node_top_n) v(node_ap) v(node_an)
-tran 0.05n 376n
+tran 0.05n 376n 0 0.25n
 
 * freeze the floating nodes where the transient left them
 let last = length(time) - 1

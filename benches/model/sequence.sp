@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
-tran 0.05n 1302n
+tran 0.05n 1302n 0 0.25n
 
 * record for the held-sample reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
