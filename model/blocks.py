@@ -1,14 +1,17 @@
 """Block runs for the model"""
 
-import math
 import os
 import re
 import subprocess
+import sys
 import time
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import frozen  # noqa: E402
+
 DECKS = os.path.join(ROOT, "benches", "model")
 
 # ngspice prints these for a deck that did not run as written
@@ -71,28 +74,11 @@ def run_deck(name, directory, header, netlist, outputs=()):
 
 
 def read_values(path, keys):
-    """NAME VALUE lines; every key in KEYS must be there and finite."""
-    if not os.path.isfile(path):
-        raise BlockError(f"{path}: no such file")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise BlockError(f"{path}:{number}: expected a name and a number: {line.strip()}")
-            try:
-                values[fields[0]] = float(fields[1])
-            except ValueError:
-                raise BlockError(f"{path}:{number}: not a number: {line.strip()}")
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise BlockError(f"{path}: missing {missing}")
-    bad = [key for key in keys if not math.isfinite(values[key])]
-    if bad:
-        raise BlockError(f"{path}: not finite: {bad}")
-    return values
+    """NAME VALUE lines, read as the frozen-hold benches read theirs; every key must be there and finite."""
+    try:
+        return frozen.read_values(path, keys)
+    except frozen.MeasureError as error:
+        raise BlockError(str(error))
 
 
 def read_rows(path, columns, minimum=2):
