@@ -21,8 +21,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-* Cap the step at 0.1 ns, because a 0.25 ns cap lifts the numerical floor of the
-* spectrum by 2 dB; against a 0.05 ns cap the held samples move 2.3 uV rms.
+* Tighten the truncation-error control and cap the step at 0.1 ns. With ngspice's
+* default trtol the step placement at the PH1E edge varies from cycle to cycle, and
+* that alone leaves a floor of -97 dBc at ss_cold; with trtol=1 the floor is -110 dBc.
+option trtol=1
 tran 0.05n 3352n 0 0.1n
 
 * record for the spectrum
