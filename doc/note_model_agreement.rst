@@ -85,3 +85,42 @@ The transistors' SNDR is set by the second harmonic and by a floor of everything
 The floor is what misses the row. At ss_cold the bins other than the tone and its second harmonic add up to -97.0 dBc (4.5 uV rms), and at ss_hot to -102.8 dBc, against -105.0 dBc at tt. In the held levels of the sequence at the same corner, once the common mode, the linear memory and a cubic term are taken out, the error is 0.18 uV rms at ss_cold and 0.47 uV at ss_hot, so the circuit holds static levels cleanly. In the sfdr record the residual is 5.8 uV rms where the input moves fastest (|cos| above 0.7) and 2.1 uV where it moves slowest at ss_cold, and 2.1 against 0.9 uV at ss_hot. An error that grows with the input slope and has no tone of its own acts as a sampling-instant error of about 0.27 ps rms at ss_cold. That is the size of the time resolution of the transient around the PH1E edge at ``tran 0.05n`` and ``reltol=1e-4``, so it is most likely a property of the simulation rather than of the circuit, and the model has no block that gives it. Fitting it to the record is not allowed.
 
 The third harmonic is also low in the model. The OTA's DC transfer gives 0.15 uV at tt and 0.56 uV at ss_hot, while a cubic term fitted to the held levels of the sequence gives 0.64 and 1.49 uV, the latter equal to the transistors' 1.49 uV. The rest of that static odd-order error comes from outside the OTA, most likely from the input switch's charge after PH1E has opened, which the switch deck does not read. It weighs little against the second harmonic and the floor.
+
+The transistor record's floor
+-----------------------------
+
+The floor turned out to be the simulator's. The sfdr deck ran with ngspice's default truncation-error control (trtol = 7), under which the step placement at the PH1E edge varies from cycle to cycle. The same deck with ``option trtol=1`` gives these 64-sample records (``signoff sim signoff/hastyhold.toml sfdr --corner C --samples 0``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, transient
+     - SNDR
+     - HD2
+     - Bins other than the tone and HD2
+   * - ss_cold, 0.05 ns cap, default trtol (CI run of f7d9515)
+     - 95.07 dB
+     - -99.6 dBc
+     - -97.0 dBc
+   * - ss_cold, 0.1 ns cap, default trtol
+     - 97.86 dB
+     - -100.7 dBc
+     - -101.1 dBc
+   * - ss_cold, 0.1 ns cap, trtol 1
+     - 100.50 dB
+     - -101.0 dBc
+     - -109.9 dBc
+   * - ss_cold, 0.25 ns cap, trtol 1
+     - 100.41 dB
+     -
+     -
+   * - ss_hot, 0.05 ns cap, default trtol (CI run of f7d9515)
+     - 99.61 dB
+     - -102.5 dBc
+     - -102.8 dBc
+   * - ss_hot, 0.1 ns cap, trtol 1
+     - 101.21 dB
+     - -102.6 dBc
+     - -106.8 dBc
+
+The sfdr deck, and with it the model bench's transistor record, now runs with trtol = 1 and a 0.1 ns cap. Against the model's figures above, the difference becomes 0.32 dB at ss_cold and 1.96 dB at ss_hot. At ss_hot the third harmonic (-110 dBc) is now the largest part of the floor, and the model's is about 3 times too small, as described above, so that corner keeps little margin. The figures of the sign-off run are in the datasheet.
