@@ -70,8 +70,10 @@ Attempts to shorten it
      - 46.3 min, with the model bench
    * - 038d2f4
      - The longest benches are listed first, so that they start first.
-     - see below
+     - 41.6 min, with the model bench
 
 The step caps halved the time of each long run with their figures unchanged. ``signoff sim`` at one corner read track 0.2353 dB against 0.2342 dB (ss_hot), func.err_mv 1.4406 against 1.4409 mV (ff_cold), ota.a0_db 75.567 against 75.558 dB (ss_hot), pm_hold 70.807 degrees against 70.807 (ss_hot) and startup 12 cycles against 12 (ss_cold). The spectrum was the exception: at a 0.25 ns cap its numerical floor rose by 2 dB, and with ngspice's default truncation-error control the floor at ss_cold was -97 dBc whatever the cap (``doc/note_model_agreement.rst``). The sfdr deck therefore runs with trtol 1, which costs a third more time than the default, so that the binding model_agreement row compares the model with the circuit rather than with the simulator.
 
 The largest part left is the 64-sample records of sfdr and of the model bench, 140 CPU minutes between them. The mismatch samples of sfdr and the offset samples are fixed by the specification. On a 2-core machine the same runs need about 170 minutes, beyond the 120-minute limit of CI, so the sign-off must get shorter before it moves to such a machine.
+
+The ``.ci/run`` of commit 038d2f4, with the longest benches listed first, took 2496 s (41.6 minutes). Its spec check took 2341 s, its runs summed to 282 CPU minutes for ``signoff/hastyhold.toml`` and 25 for ``signoff/hh_core.toml``, and every figure equalled that of d6d1c6d. It misses the 30-minute aim too, which stays on the pending list as ci_time.
