@@ -68,7 +68,7 @@ The first whole circuit (every block as schematic transistors) was then reviewed
      - A start-up bench that compares each held value with the run's own final value passes a circuit whose outputs stay stuck at a rail.
      - serious
      - The start-up bench applies a non-zero input, compares each held value with what the initialised circuit gives for that input, and requires the output common mode to reach VOCM.
-     - The startup bench, not built yet (listed in ``signoff/pending``).
+     - The startup bench (benches/startup.sp) and row startup: a cold copy ramped from zero supply with PD high, held to within 1 LSB of an initialised copy and its common mode within 10 mV.
    * - R3
      - In an AC or noise analysis the bootstrap capacitors are open, so a closed flip switch's gate falls to a DC level that may turn it off, and the phase margin is read on a loop that feedback reaches only through stray capacitance.
      - serious
