@@ -58,7 +58,7 @@ The model bench is ``python3 -m model.bench``, a command bench in ``signoff/hast
      - the common-mode terms, the PH1E and PH2 delays and the hold window
    * - ``benches/sfdr.sp``
      - the whole circuit with the sfdr stimulus of ``benches/sfdr.sp``
-     - the transistor record, read by ``benches/measure.py sfdr``
+     - the transistor record, read with the sfdr reader's own functions in ``benches/measure.py``
 
 Running it
 ----------

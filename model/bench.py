@@ -4,15 +4,13 @@ import argparse
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 from . import effects, parameters, records, spectrum
-from .blocks import ROOT, BlockError, run_deck
+from .blocks import BlockError, run_deck
 from .parameters import Parameter
 from .track_hold import TrackHold
 
@@ -59,22 +57,11 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def transistor_sndr(directory):
-    """Run the sfdr reader on the record and return its sndr_db."""
-    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "sfdr", "--dir", directory,
-               "--skip", str(RECORD_SKIP), "--count", str(RECORD_COUNT), "--cycles", str(RECORD_CYCLES)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        print(f"  sfdr reader: {line}")
-    if result.returncode != 0:
-        raise BlockError(f"sfdr reader failed: {result.stderr.strip()}")
-    found = re.search(r"^sndr_db = (\S+)$", result.stdout, re.MULTILINE)
-    if not found:
-        raise BlockError("sfdr reader printed no sndr_db")
-    value = float(found.group(1))
-    if not math.isfinite(value):
-        raise BlockError(f"sfdr reader printed sndr_db = {found.group(1)}")
-    return value
+def transistor_figures(directory):
+    """The sfdr record's table, CLK falls and held samples, with its SNDR and SFDR as the sfdr bench reads them."""
+    table, falls, held = records.transistor_record(directory, RECORD_SKIP, RECORD_COUNT)
+    sndr, sfdr = spectrum.sndr_sfdr(held, RECORD_CYCLES)
+    return table, falls, held, sndr, sfdr
 
 
 def collect(directory, netlist):
@@ -209,7 +196,7 @@ def run(directory, netlist, corner, simulate=True):
         for name, outputs in BLOCKS.items():
             run_deck(name, directory, os.environ["SIGNOFF_HEADER"], netlist, outputs)
         blocks_done = time.time()
-        run_deck("record", directory, os.environ["SIGNOFF_HEADER"], netlist, ["sfdr.txt", "held.txt"])
+        run_deck("record", directory, os.environ["SIGNOFF_HEADER"], netlist, ["sfdr.txt"])
         print(f"model: blocks {blocks_done - start:.0f} s, transistor record {time.time() - blocks_done:.0f} s")
 
     # parameters from the blocks
@@ -220,8 +207,8 @@ def run(directory, netlist, corner, simulate=True):
         print(f"  {name:20s} {figure.value:12.6g} {figure.unit:5s} {figure.source:10s} {figure.about}")
 
     # transistor record and the model on the same input
-    sndr_transistor = transistor_sndr(directory)
-    table, falls, held_transistor = records.transistor_record(directory, RECORD_SKIP, RECORD_COUNT)
+    table, falls, held_transistor, sndr_transistor, sfdr_transistor = transistor_figures(directory)
+    print(f"model: transistor record sndr_db {sndr_transistor:.6g}, sfdr_dbc {sfdr_transistor:.6g}")
     time_axis = table["time"]
 
     def recorded(column):
@@ -234,7 +221,6 @@ def run(directory, netlist, corner, simulate=True):
     if held_model.size != RECORD_COUNT:
         raise BlockError(f"record: {held_model.size} model samples, need {RECORD_COUNT}")
     sndr_model, sfdr_model = spectrum.sndr_sfdr(held_model, RECORD_CYCLES)
-    _, sfdr_transistor = spectrum.sndr_sfdr(held_transistor, RECORD_CYCLES)
 
     # long record with noise, and SNDR against amplitude
     held_long, frequency_long = long_record(model, SIDE_AMPLITUDE)

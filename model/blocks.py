@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import frozen  # noqa: E402
+import measure  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 

@@ -2,15 +2,11 @@
 
 import os
 import re
-import sys
 
 import numpy as np
 
-from .blocks import ROOT, BlockError, read_rows, read_values
+from .blocks import BlockError, frozen, measure, read_rows, read_values
 
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import frozen  # noqa: E402
-import measure  # noqa: E402
 
 TRANSFER_RECORD = ["summing", "out", "common"]
 

@@ -1,15 +1,10 @@
 """Held-sample records of the transistor runs"""
 
 import os
-import sys
 
 import numpy as np
 
-from .blocks import ROOT, BlockError
-
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import frozen  # noqa: E402
-import measure  # noqa: E402
+from .blocks import BlockError, frozen, measure
 
 SEQUENCE_RECORD = measure.RECORD + ["ph1e", "ph2"]
 SEQUENCE_SKIP = 2

@@ -1,14 +1,8 @@
 """Spectrum and SNDR of a coherent record"""
 
-import os
-import sys
-
 import numpy as np
 
-from .blocks import ROOT
-
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import measure  # noqa: E402
+from .blocks import measure
 
 # the model's records are read exactly as the sfdr bench reads the transistors'
 SpectrumError = measure.MeasureError

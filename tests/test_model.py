@@ -220,12 +220,13 @@ def test_transistor_sndr_reader_with_a_known_answer(tmp_path):
     held = np.zeros(66)
     held[2:] = 0.45 * tone(64, 29) + 0.45e-4 * tone(64, 58)
     synthetic_record(os.path.join(tmp_path, "sfdr.txt"), held)
-    assert bench.transistor_sndr(str(tmp_path)) == pytest.approx(80.0, abs=0.01)
+    _, _, _, sndr, _ = bench.transistor_figures(str(tmp_path))
+    assert sndr == pytest.approx(80.0, abs=0.01)
 
 
 def test_transistor_sndr_reader_fails_without_a_record(tmp_path):
     with pytest.raises(BlockError):
-        bench.transistor_sndr(str(tmp_path))
+        bench.transistor_figures(str(tmp_path))
 
 
 # block results
