@@ -33,7 +33,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
-tran 0.02n 661.05n
+* Cap the step at 0.05 ns and keep the 0.02 ns grid for the reader. The 0.02 ns cap
+* read 0.0031 mV at ss_hot against 0.0030 mV here, in twice the time.
+tran 0.02n 661.05n 0 0.05n
 
 * record for the settling reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source)
