@@ -21,6 +21,10 @@ SETTLE_LIMIT = 1e-3
 HOLD_WINDOW = (3.95e-9, 23.95e-9)
 RESET_WINDOW = (-3.0e-9, -0.5e-9)
 GAIN_FREQUENCY = 10.0
+# The ota bench moves the hold common mode by 0.1 V each way through the input common mode, with
+# a nominal beta; a shift that misses 0.1 V by more than the tolerance voids the run
+RANGE_PLACES = {"low": -0.1, "high": 0.1}
+RANGE_TOLERANCE = 10e-3
 COMMON_MODE_LOOPS = ["cm_first", "cm_out"]
 COMMON_MODE_RECORD = ["time", "clk", "xp", "xn"]
 GAIN_RECORD = ["frequency", "outr", "outi", "inr", "ini"]
@@ -271,6 +275,34 @@ def gain_figures(directory):
     return min(gains.values())
 
 
+def range_figures(directory, places=RANGE_PLACES, tolerance=RANGE_TOLERANCE):
+    """Lowest OTA gain over the hold input range: settled, 0.1 V below and 0.1 V above, both polarities.
+
+    Each shifted hold must sit within TOLERANCE of its intended distance from the settled hold of
+    the same polarity, or the run is void.
+    """
+    gains = {}
+    for polarity in ("pos", "neg"):
+        settled = frozen_common_mode(os.path.join(directory, f"holds_{polarity}.txt"))
+        gains[polarity] = open_loop_gain(os.path.join(directory, f"gain_{polarity}.txt"))
+        for place, shift in places.items():
+            tag = f"{place}_{polarity}"
+            print(f"frozen: {polarity} full-scale hold, common mode {shift * 1e3:+.0f} mV")
+            check_holds(os.path.join(directory, f"holds_{tag}.txt"))
+            common_mode_figures(directory, f"_{tag}")
+            reached = frozen_common_mode(os.path.join(directory, f"holds_{tag}.txt")) - settled
+            print(f"xcm_shift_{tag}_mv = {reached * 1e3:.6g}")
+            if abs(reached - shift) > tolerance:
+                raise MeasureError(f"{tag} hold common mode moved {reached * 1e3:+.1f} mV, "
+                                   f"not {shift * 1e3:+.0f} mV")
+            gains[tag] = open_loop_gain(os.path.join(directory, f"gain_{tag}.txt"))
+            print(f"a0_{tag}_db = {gains[tag]:.6g}")
+    worst = min(gains, key=gains.get)
+    print(f"lowest gain over the hold input range: {worst}")
+    print(f"a0_range_db = {gains[worst]:.6g}")
+    return gains[worst]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="hastyhold frozen-hold figures")
     parser.add_argument("figures", choices=["gain", "loop", "noise"])
@@ -281,6 +313,7 @@ def main(argv=None):
     try:
         if args.figures == "gain":
             gain_figures(args.dir)
+            range_figures(args.dir)
             return 0
         worst, node = check_holds(os.path.join(args.dir, "holds.txt"))
         print(f"hold_dev_mv = {worst * 1e3:.6g}")

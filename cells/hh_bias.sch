@@ -229,9 +229,9 @@ spiceprefix=X
 }
 T {26 uA, Mtail density} 920 160 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=Mbpcrep
-W=8
+W=22.4
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -242,8 +242,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {denser than Mpcasc, so DP sits
-under the replica tail} 920 300 0 0 0.18 0.18 {layer=8}
+T {half the Mpcasc density, so DP
+sits above BPCT} 920 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 120 0 0 {name=Msrc_bnc
 W=11.25
 L=0.5
@@ -571,9 +571,16 @@ voltage} 3120 720 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 540 0 0 {name=Cvcmx model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 T {takes the first charge of the
 summing nodes in each track} 3340 580 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 400 0 0 {name=Mbpcin
-W=5.08
-L=0.3
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 300 0 0 {name=Rbpc
+L=7
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {16 uA lifts BPCT a cascode vdsat
+and about 80 mV above VCMO1} 1180 280 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 400 0 0 {name=Mbpcin
+W=2.13
+L=0.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -582,11 +589,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-T {one Minput finger at its density,
-gate at ground} 1080 460 0 0 0.18 0.18 {layer=8}
+T {Mcmo1rep density, so BPCD
+copies VCMO1} 1180 420 0 0 0.18 0.18 {layer=8}
 N 0 0 4800 0 {lab=VDD}
 N 0 820 4800 820 {lab=VSS}
 N 160 260 300 260 {lab=IREF}
@@ -614,7 +621,12 @@ N 660 120 660 150 {lab=VBP}
 N 660 150 700 150 {lab=VBP}
 N 700 650 700 400 {lab=VBP}
 N 980 230 980 150 {lab=BPCT}
-N 1140 370 1140 230 {lab=BPCT}
+N 1140 270 1140 230 {lab=BPCT}
+N 1140 330 1140 350 {lab=BPCD}
+N 1140 350 1140 370 {lab=BPCD}
+N 1100 350 1140 350 {lab=BPCD}
+N 1100 400 1100 350 {lab=BPCD}
+N 1120 300 1100 300 {lab=VSS}
 N 1140 230 980 230 {lab=BPCT}
 N 980 290 980 470 {lab=VBPC}
 N 940 260 940 290 {lab=VBPC}
@@ -696,8 +708,7 @@ N 700 120 700 90 {lab=VDD}
 N 700 680 700 710 {lab=VSS}
 N 940 120 920 120 {lab=VBP}
 N 980 120 980 90 {lab=VDD}
-N 1100 400 1080 400 {lab=VSS}
-N 1140 400 1140 370 {lab=BPCT}
+N 1140 400 1140 430 {lab=VSS}
 N 940 680 920 680 {lab=VBN}
 N 980 680 980 710 {lab=VSS}
 N 1380 120 1360 120 {lab=VBP}
@@ -761,7 +772,7 @@ C {lab_pin.sym} 400 400 0 0 {name=l4 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 460 400 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 120 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 980 260 2 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 300 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 680 0 0 {name=l9 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1360 120 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 400 2 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -804,3 +815,4 @@ C {lab_wire.sym} 2240 600 1 0 {name=l47 sig_type=std_logic lab=OCMB}
 C {lab_wire.sym} 2240 200 1 0 {name=l48 sig_type=std_logic lab=OCMT}
 C {lab_wire.sym} 3720 400 1 0 {name=l49 sig_type=std_logic lab=PDB}
 C {lab_wire.sym} 300 540 1 0 {name=l50 sig_type=std_logic lab=REFS}
+C {lab_wire.sym} 1120 350 0 0 {name=l51 sig_type=std_logic lab=BPCD}

@@ -55,8 +55,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {own well on the tail keeps VCMX
-above ground} 1160 300 0 0 0.18 0.18 {layer=8}
+T {well on VDD, the body effect gives
+room at the low end of the hold range} 1160 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=Mpcasc_p
 W=336
 L=0.35
@@ -119,8 +119,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {own well on the tail keeps VCMX
-above ground} 1560 300 0 0 0.18 0.18 {layer=8}
+T {well on VDD, the body effect gives
+room at the low end of the hold range} 1560 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 1 {name=Mpcasc_n
 W=336
 L=0.35
@@ -721,8 +721,6 @@ N 1140 1330 1000 1330 {lab=LG}
 N 1140 1580 1000 1580 {lab=LG}
 N 1000 1580 1000 1330 {lab=LG}
 N 1400 120 1400 90 {lab=VDD}
-N 1220 260 1220 230 {lab=TAIL}
-N 1580 260 1580 230 {lab=TAIL}
 N 1620 400 1640 400 {lab=VBPC}
 N 1620 560 1640 560 {lab=VBNC}
 N 1180 700 1160 700 {lab=LG}
@@ -756,9 +754,7 @@ N 500 1340 500 1370 {lab=VSS}
 N 860 1160 840 1160 {lab=VBP}
 N 900 1160 900 1130 {lab=VDD}
 N 760 1300 740 1300 {lab=XP}
-N 800 1300 800 1270 {lab=CMT}
 N 1040 1300 1060 1300 {lab=XN}
-N 1000 1300 1000 1270 {lab=CMT}
 N 660 1500 640 1500 {lab=VCMO1}
 N 700 1500 700 1530 {lab=VSS}
 N 860 1500 840 1500 {lab=PD}
@@ -812,6 +808,10 @@ C {lab_pin.sym} 1920 1160 0 0 {name=l32 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1980 1300 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2210 1160 0 0 {name=l34 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 2270 1210 2 0 {name=l35 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1220 260 2 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 260 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 1300 2 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 1300 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 410 1310 0 0 {name=l36 sig_type=std_logic lab=CMS}
 C {lab_wire.sym} 850 1190 0 0 {name=l37 sig_type=std_logic lab=CMT}
 C {lab_wire.sym} 1580 330 1 0 {name=l38 sig_type=std_logic lab=DN}

@@ -229,3 +229,59 @@ def test_hold_check_refuses_a_gate_that_is_not_one():
     assert worst == pytest.approx(4e-3, abs=1e-6)
     with pytest.raises(MeasureError):
         frozen.check_holds(os.path.join(CASES, "holds_gate_floating.txt"))
+
+
+TAGS = ["pos", "neg", "low_pos", "low_neg", "high_pos", "high_neg"]
+HOLDS = {"": "holds_frozen", "low": "holds_frozen_low", "high": "holds_frozen_high"}
+
+
+def copy_range(directory, low_gain_tag=None, holds=HOLDS):
+    # every hold at 75 dB except LOW_GAIN_TAG at 72 dB; settled common mode 0.2901 V, shifted by -/+0.1 V
+    for tag in TAGS:
+        place = tag.split("_")[0] if "_" in tag else ""
+        case = "gain_72db" if tag == low_gain_tag else "gain_75db"
+        shutil.copy(os.path.join(CASES, f"{case}.txt"), directory / f"gain_{tag}.txt")
+        shutil.copy(os.path.join(CASES, "hold_cm_settled.txt"), directory / f"cm_{tag}.txt")
+        shutil.copy(os.path.join(CASES, f"{holds[place]}.txt"), directory / f"holds_{tag}.txt")
+
+
+@pytest.mark.parametrize("tag", TAGS)
+def test_range_gain_is_the_lowest_hold(tmp_path, capsys, tag):
+    copy_range(tmp_path, tag)
+    assert frozen.range_figures(str(tmp_path)) == pytest.approx(72.0, abs=0.01)
+    printed = capsys.readouterr().out
+    assert f"lowest gain over the hold input range: {tag}" in printed
+    assert "a0_range_db = 72" in printed
+
+
+def test_range_prints_the_common_mode_shifts(tmp_path, capsys):
+    copy_range(tmp_path)
+    assert frozen.range_figures(str(tmp_path)) == pytest.approx(75.0, abs=0.01)
+    printed = capsys.readouterr().out
+    assert "xcm_shift_low_pos_mv = -100" in printed
+    assert "xcm_shift_high_neg_mv = 100" in printed
+
+
+@pytest.mark.parametrize("holds", [
+    {"": "holds_frozen", "low": "holds_frozen", "high": "holds_frozen_high"},
+    {"": "holds_frozen", "low": "holds_frozen_high", "high": "holds_frozen_low"},
+])
+def test_range_fails_when_the_common_mode_did_not_move(tmp_path, holds):
+    # a shift that never reached the summing nodes, and the two shifts swapped
+    copy_range(tmp_path, holds=holds)
+    with pytest.raises(MeasureError, match="hold common mode moved"):
+        frozen.range_figures(str(tmp_path))
+
+
+def test_range_fails_without_a_shifted_hold(tmp_path):
+    copy_range(tmp_path)
+    os.remove(tmp_path / "gain_high_neg.txt")
+    with pytest.raises(MeasureError):
+        frozen.range_figures(str(tmp_path))
+
+
+def test_range_fails_on_a_garbled_gain(tmp_path):
+    copy_range(tmp_path)
+    shutil.copy(os.path.join(CASES, "wrdata_garbled.txt"), tmp_path / "gain_low_neg.txt")
+    with pytest.raises(MeasureError):
+        frozen.range_figures(str(tmp_path))
