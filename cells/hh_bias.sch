@@ -572,14 +572,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 540 0 0 {name=Cvcmx model=cap_mim_m3_1 W=
 T {takes the first charge of the
 summing nodes in each track} 3340 580 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1140 300 0 0 {name=Rbpc
-L=7
+L=8.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {16 uA lifts BPCT a cascode vdsat
+T {18 uA lifts BPCT a cascode vdsat
 and about 80 mV above VCMO1} 1180 280 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 400 0 0 {name=Mbpcin
-W=2.13
+W=2.48
 L=0.4
 nf=1
 mult=1

@@ -26,7 +26,7 @@ C {opin.sym} 2020 450 0 0 {name=p18 lab=FN}
 C {ipin.sym} 700 700 2 0 {name=p19 lab=GATEP}
 C {ipin.sym} 2100 700 0 0 {name=p20 lab=GATEN}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 120 0 0 {name=Mtail
-W=739.2
+W=748.32
 L=0.5
 nf=48
 mult=1
@@ -42,7 +42,7 @@ spiceprefix=X
 T {wide for a low vdsat over the hold
 input range} 1480 100 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=Minput_p
-W=91.44
+W=88.56
 L=0.3
 nf=18
 mult=1
@@ -58,7 +58,7 @@ spiceprefix=X
 T {well on VDD, the body effect gives
 room at the low end of the hold range} 1160 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=Mpcasc_p
-W=336
+W=329
 L=0.35
 nf=28
 mult=1
@@ -74,7 +74,7 @@ spiceprefix=X
 T {low threshold so VBPC stays above
 ground at ss} 1160 440 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=Mncasc_p
-W=33
+W=32.22
 L=0.3
 nf=6
 mult=1
@@ -89,7 +89,7 @@ spiceprefix=X
 }
 T {telescopic gain} 1160 600 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=Mload_p
-W=25.34
+W=25.32
 L=1.5
 nf=2
 mult=1
@@ -106,7 +106,7 @@ T {high vdsat halves its noise, long
 for low 1/f, gate from the first-
 stage CM loop} 1160 740 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 1 {name=Minput_n
-W=91.44
+W=88.56
 L=0.3
 nf=18
 mult=1
@@ -122,7 +122,7 @@ spiceprefix=X
 T {well on VDD, the body effect gives
 room at the low end of the hold range} 1560 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 1 {name=Mpcasc_n
-W=336
+W=329
 L=0.35
 nf=28
 mult=1
@@ -138,7 +138,7 @@ spiceprefix=X
 T {low threshold so VBPC stays above
 ground at ss} 1560 440 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 560 0 1 {name=Mncasc_n
-W=33
+W=32.22
 L=0.3
 nf=6
 mult=1
@@ -153,7 +153,7 @@ spiceprefix=X
 }
 T {telescopic gain} 1560 600 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 1 {name=Mload_n
-W=25.34
+W=25.32
 L=1.5
 nf=2
 mult=1
@@ -345,7 +345,7 @@ spiceprefix=X
 T {removes the current of both senses
 at VCMO1} 640 1540 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 880 1160 0 0 {name=Mcmsource
-W=73.92
+W=74.84
 L=0.5
 nf=4
 mult=1
@@ -360,7 +360,7 @@ spiceprefix=X
 }
 T {one tenth of Mtail} 840 1200 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1300 0 0 {name=Mcmcopy_p
-W=9.14
+W=8.86
 L=0.3
 nf=1
 mult=1
@@ -376,7 +376,7 @@ spiceprefix=X
 T {input pair copy, CMT follows TAIL
 so Mcmsource matches Mtail} 740 1340 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 1300 0 1 {name=Mcmcopy_n
-W=9.14
+W=8.86
 L=0.3
 nf=1
 mult=1
@@ -390,7 +390,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1440 0 1 {name=Mloadcasc
-W=6.6
+W=6.44
 L=0.3
 nf=1
 mult=1
@@ -406,7 +406,7 @@ spiceprefix=X
 T {Mncasc density, Mloaddiode sees
 the Mload drain voltage} 1120 1480 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1580 0 0 {name=Mloaddiode
-W=5.07
+W=5.06
 L=1.5
 nf=1
 mult=1

@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from dsr import equations as eq
 from dsr.lut import MODELS
 from dsr.tables import TableError, load
@@ -140,6 +142,37 @@ def size_switch(table, name, device, vgs, vsb, resistance, ratio, why):
                  fingers=device.get("nf", 0))
 
 
+def vgs_at_current(table, L, vds, vsb, density):
+    """Gate voltage that draws DENSITY (A per um of width) on the rising part of the id curve."""
+    current = table.curve("id", L, vds, vsb)
+    top = int(np.argmax(current))
+    start = top
+    while start > 0 and current[start - 1] < current[start]:
+        start -= 1
+    rising = current[start:top + 1]
+    if not rising[0] <= density <= rising[-1]:
+        raise TableError(f"{table.kind}: {density * 1e6:.3g} uA/um out of reach at L {L:g} um, "
+                         f"vds {vds:g} V, vsb {vsb:g} V")
+    return float(np.interp(density, rising, table.vgs[start:top + 1]))
+
+
+def tail_headroom(table, L, density, vds, vdd, common_mode):
+    """Source-drain voltage left for the tail above an input pair whose well is on VDD.
+
+    The pair's sources sit one VSG above its gates, and its body bias is that same headroom,
+    so the VSG and the headroom are solved together. Returns the headroom and the VSG.
+    """
+    vsg = vgs_at_current(table, L, vds, 0.0, density)
+    for _ in range(100):
+        room = vdd - common_mode - vsg
+        vsb = min(max(room, 0.0), float(table.vsb[-1]))
+        settled = vgs_at_current(table, L, vds, vsb, density)
+        if abs(settled - vsg) < 1e-7:
+            return vdd - common_mode - settled, settled
+        vsg = settled
+    raise SizingError("input pair VSG and tail headroom did not settle")
+
+
 def off_capacitance(table, L, width, vsb):
     return table.value("cdd", L, 0.0, 0.0, vsb) * width
 
@@ -262,8 +295,11 @@ def solve(seeds, tables):
         table_of=tables)
 
 
-def figures(seeds, result):
-    """Gain, noise, settling and switch figures of a solved sizing."""
+def figures(seeds, result, slow_cold):
+    """Gain, noise, settling and switch figures of a solved sizing.
+
+    SLOW_COLD holds the ss -40 C tables, where the tail headroom is checked.
+    """
     conv, ota, hold, noise, samp = (seeds[k] for k in ("converter", "ota", "hold", "noise", "sampling"))
     devices = result["devices"]
     beta, cs, cc, cl, c1 = (result[k] for k in ("beta", "cs", "cc", "cl", "c1"))
@@ -330,8 +366,18 @@ def figures(seeds, result):
     tau_track = (samp["source"] + out["r_in_slow"]) * cs + out["r_bottom_slow"] * (cs + result["cp"])
     out["tracking_pole"] = 1.0 / (2 * math.pi * tau_track)
 
-    # Check the tail headroom at the low supply
-    out["tail_room"] = vdd_min - samp["vcmx"] - devices["Minput"].vgs
+    # Check the tail headroom at ss -40 C, low supply, top of the hold input range
+    mtail, minput = devices["Mtail"], devices["Minput"]
+    out["tail_cm"] = ota["hold_cm_slow_cold"] + ota["hold_range"]
+    slow_input = table_for(slow_cold, "Minput", seeds["devices"]["Minput"])
+    if (slow_input.corner, slow_input.temp) != ("ss", -40.0):
+        raise SizingError(f"tail headroom needs ss -40 C tables, not {slow_input.corner} "
+                          f"{slow_input.temp:g} C")
+    out["tail_room"], out["tail_vsg"] = tail_headroom(
+        slow_input, minput.L, minput.current / minput.width, minput.vds, vdd_min, out["tail_cm"])
+    slow_tail = table_for(slow_cold, "Mtail", seeds["devices"]["Mtail"])
+    vgs = vgs_at_current(slow_tail, mtail.L, mtail.vds, 0.0, mtail.current / mtail.width)
+    out["tail_vdsat"] = slow_tail.value("vdsat", mtail.L, vgs, mtail.vds, 0.0)
     out["power"] = vdd * 2 * (devices["Minput"].current + devices["Mdrive"].current)
 
     checks = [
@@ -353,8 +399,9 @@ def figures(seeds, result):
          f"{out['tracking_pole'] / 1e9:.2f} GHz against {samp['tracking_pole_min'] / 1e9:.1f} GHz"),
         ("noise target", out["vn_total"] <= noise["target"], False,
          f"{out['vn_total'] * 1e6:.1f} uV against {noise['target'] * 1e6:.0f} uV"),
-        ("tail headroom", out["tail_room"] >= devices["Mtail"].vdsat + ota["margin"], False,
-         f"{out['tail_room']:.3f} V at {vdd_min} V against {devices['Mtail'].vdsat + ota['margin']:.3f} V"),
+        ("tail headroom", out["tail_room"] >= out["tail_vdsat"] + ota["margin"], False,
+         f"{out['tail_room']:.3f} V at {vdd_min} V, ss -40 C, hold CM {out['tail_cm']:.3f} V "
+         f"against {out['tail_vdsat'] + ota['margin']:.3f} V"),
     ]
     out["checks"] = checks
     return out
@@ -486,6 +533,8 @@ def summary_text(seeds, result, out, corner):
         f"{'tracking pole slow':<34}{out['tracking_pole'] / 1e9:>10.2f} GHz",
         f"{'Rz':<34}{result['rz']:>10.1f} ohm",
         f"{'OTA supply power':<34}{out['power'] * 1e3:>11.2f} mW",
+        f"{'input pair VSG, ss -40 C':<34}{out['tail_vsg']:>12.3f} V",
+        f"{'tail vdsat, ss -40 C':<34}{out['tail_vdsat']:>12.3f} V",
         "",
         f"{'check':<18}{'result':<8}gates  figure",
     ]
@@ -496,7 +545,8 @@ def summary_text(seeds, result, out, corner):
               f"with the gate drive of a {seeds['converter']['vdd_min']} V supply.",
               "The slow settling takes the budget's phase margin and the seeds' GBW ratio, "
               "not a simulation.",
-              "The tail headroom uses the typical VSG of the input pair.",
+              "The tail headroom takes the input pair's VSG, with its well on VDD, and the tail's "
+              "vdsat from the ss -40 C tables at the top of the hold input range.",
               "The noise terms are thermal with the gamma seed. Flicker noise is left out.", ""]
     return "\n".join(lines)
 
@@ -504,6 +554,7 @@ def summary_text(seeds, result, out, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the track-and-hold from look-up tables.")
     parser.add_argument("--lut", type=Path, required=True)
+    parser.add_argument("--slow-cold-lut", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--seeds", type=Path, default=SEEDS)
     args = parser.parse_args(argv)
@@ -512,11 +563,13 @@ def main(argv=None):
     try:
         seeds = load_seeds(args.seeds)
         tables = load(args.lut)
-        print(f"size: tables from {args.lut}, seeds from {args.seeds}", flush=True)
+        slow_cold = load(args.slow_cold_lut)
+        print(f"size: tables from {args.lut} and {args.slow_cold_lut}, seeds from {args.seeds}",
+              flush=True)
         result = solve(seeds, tables)
         print(f"size: parasitics settled after {result['iterations']} iterations, "
               f"beta {result['beta']:.3f}", flush=True)
-        out = figures(seeds, result)
+        out = figures(seeds, result, slow_cold)
     except (TableError, SizingError, KeyError) as error:
         print(f"size: FAILED: {error}", file=sys.stderr)
         return 1

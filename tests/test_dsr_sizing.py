@@ -5,10 +5,11 @@ from pathlib import Path
 import pytest
 
 from dsr import equations as eq
-from dsr.size import figures, load_seeds, rows, solve
+from dsr.size import SizingError, figures, load_seeds, rows, solve
 from dsr.tables import load
 
 TABLE = Path(__file__).resolve().parents[1] / "build" / "dsr" / "lut.npz"
+SLOW_COLD_TABLE = TABLE.with_name("lut_ss_cold.npz")
 
 NAMES = {
     "hh_ota": ["Mtail", "Minput_p", "Minput_n", "Mpcasc_p", "Mpcasc_n", "Mncasc_p", "Mncasc_n",
@@ -28,10 +29,17 @@ def tables():
 
 
 @pytest.fixture(scope="module")
-def sized(tables):
+def slow_cold():
+    assert SLOW_COLD_TABLE.is_file(), f"{SLOW_COLD_TABLE} is missing: build it with 'make lut'"
+    print(f"ss -40 C tables from {SLOW_COLD_TABLE}")
+    return load(SLOW_COLD_TABLE)
+
+
+@pytest.fixture(scope="module")
+def sized(tables, slow_cold):
     seeds = load_seeds()
     result = solve(seeds, tables)
-    return seeds, result, figures(seeds, result)
+    return seeds, result, figures(seeds, result, slow_cold)
 
 
 def test_table_is_plausible(tables):
@@ -91,3 +99,17 @@ def test_low_threshold_devices(tables):
     # The kit has no pfet_01v8_lvt shorter than 0.35 um
     assert tables["pfet_lvt"].L[0] == pytest.approx(0.35)
     assert tables["nfet_lvt"].L[0] == pytest.approx(0.15)
+
+
+def test_tail_headroom_at_the_slow_cold_corner(sized, tables):
+    seeds, result, out = sized
+    print(f"tail headroom {out['tail_room']:.3f} V, input VSG {out['tail_vsg']:.3f} V, "
+          f"tail vdsat {out['tail_vdsat']:.3f} V at ss -40 C")
+    assert out["tail_cm"] == pytest.approx(seeds["ota"]["hold_cm_slow_cold"] + seeds["ota"]["hold_range"])
+    # The slow, cold pair needs more VSG than the typical one, and the room closes the supply
+    assert out["tail_vsg"] > result["devices"]["Minput"].vgs + 0.05
+    assert out["tail_room"] == pytest.approx(seeds["converter"]["vdd_min"] - out["tail_cm"] - out["tail_vsg"])
+
+    # A typical table in place of the ss -40 C one is refused
+    with pytest.raises(SizingError, match="ss -40 C"):
+        figures(seeds, result, tables)

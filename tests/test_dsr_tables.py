@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dsr import lut
-from dsr.size import layout, main as size_main
+from dsr.size import layout, main as size_main, tail_headroom
 from dsr.tables import PARAMS, TableError, load
 
 # Unequal axis lengths, so that a swapped axis changes the shape
@@ -81,12 +81,32 @@ def test_bias_and_width(table_file):
         nfet.value("id", 3.0, 1.0, 0.9, 0.0)
 
 
-def test_missing_table_fails(tmp_path):
+def test_missing_table_fails(tmp_path, table_file):
     print("missing table")
     with pytest.raises(TableError, match="not found"):
         load(tmp_path / "absent.npz")
-    assert size_main(["--lut", str(tmp_path / "absent.npz"), "--out", str(tmp_path / "s.csv")]) == 1
-    assert not (tmp_path / "s.csv").exists()
+    absent = str(tmp_path / "absent.npz")
+    for tt, slow_cold in ((absent, absent), (str(table_file), absent), (absent, str(table_file))):
+        assert size_main(["--lut", tt, "--slow-cold-lut", slow_cold, "--out", str(tmp_path / "s.csv")]) == 1
+        assert not (tmp_path / "s.csv").exists()
+
+
+def test_tail_headroom_with_the_well_on_vdd(table_file):
+    print("synthetic table: tail headroom above a pair whose well is on VDD")
+    pfet = load(table_file)["pfet"]
+    # id = 30u / 0.5 * ov^2 * 1.3 = 78u ov^2 per um at vds 0.3, so 3.12 uA/um is ov = 0.2 V.
+    # vt = 0.45 + 0.2 vsb and vsb is the headroom: room = 1.62 - 0.25 - (0.65 + 0.2 room),
+    # 1.2 room = 0.72, room = 0.6 V, VSG = 0.77 V. With no body effect room would be 0.72 V.
+    room, vsg = tail_headroom(pfet, 0.5, 3.12e-6, 0.3, 1.62, 0.25)
+    assert room == pytest.approx(0.6, abs=1e-3)
+    assert vsg == pytest.approx(0.77, abs=1e-3)
+    # A common mode 0.1 V higher takes 0.1 / 1.2 = 83.3 mV of headroom, not 0.1 V; off the vsb
+    # grid the table interpolates the current linearly, which costs about 4 mV here
+    higher, _ = tail_headroom(pfet, 0.5, 3.12e-6, 0.3, 1.62, 0.35)
+    assert room - higher == pytest.approx(0.08333, abs=5e-3)
+    # A density that the table never reaches fails
+    with pytest.raises(TableError):
+        tail_headroom(pfet, 0.5, 1.0, 0.3, 1.62, 0.3)
 
 
 def test_garbled_table_fails(tmp_path, table_file):
