@@ -44,7 +44,15 @@ foreach place 0 1 -1
     let low = common - level
     alter vin_p dc = $&high
     alter vin_n dc = $&low
-    tran 0.05n 376n 0 0.25n
+
+    * run the shifted holds 300 ns longer
+    * At ff, -40 C with the common mode 0.1 V up, the summing nodes still crept by 1 uV over the
+    * last 50 ns of a 100 ns hold, which put the frozen output 15 mV from the transient.
+    if offset eq 0
+      tran 0.05n 376n 0 0.25n
+    else
+      tran 0.05n 676n 0 0.25n
+    end
 
     * hold the floating nodes where the transient left them
     let last = length(time) - 1

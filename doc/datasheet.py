@@ -702,7 +702,8 @@ def budget_lines(budget, rows, measured):
 
     # gain
     a0_min_db = 20 * math.log10(budget["a0_min"][0])
-    for name in ("ota_gain", "ota_gain_fast_hot_low_supply"):
+    for name in ("ota_gain", "ota_gain_fast_hot_low_supply", "ota_gain_input_range",
+                 "ota_gain_input_range_fast_hot_low_supply"):
         row = by_name.get(name)
         if row is None or not row["entries"]:
             continue

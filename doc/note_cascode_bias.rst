@@ -1,7 +1,7 @@
 Cascode bias
 ============
 
-hh_bias makes VBPC and VBNC from replicas of the first-stage devices, with no resistor in either chain. The first-stage output level (FP, FN) is held at VCMO1 by the first-stage common-mode loop, so the room left for the input pair and Mpcasc is set by the tail voltage, and the room for Mncasc and Mload by VCMO1. Each bias only has to split its room between the two devices it serves.
+The first stage is a PMOS-input telescopic stage. Its column from VDD down is Mtail, the input pair (gates on the summing nodes, drains DP and DN), Mpcasc, Mncasc and Mload. The first-stage common-mode loop holds the cascode drains (FP, FN) at VCMO1, which is also the gate voltage of the second-stage drivers, so VCMO1 splits the column in two. Above it the input pair and Mpcasc share what the tail leaves, and below it Mncasc and Mload share VCMO1. hh_bias makes VBPC and VBNC from replicas, so that each bias only places the split between the two devices it serves.
 
 .. list-table::
    :header-rows: 1
@@ -9,15 +9,21 @@ hh_bias makes VBPC and VBNC from replicas of the first-stage devices, with no re
    * - Device
      - Size
      - Role
+   * - Minput_p, Minput_n
+     - pfet_01v8, 88.56/0.3 um, 18 fingers, well on VDD
+     - input pair; the body effect raises its VSG where the tail has room
    * - Msrc_bpc
      - pfet_01v8, 32/0.5 um, 2 fingers
-     - 26 uA from VBP at the Mtail density into BPCT
+     - 27.6 uA from VBP into BPCT
+   * - Rbpc
+     - res_high_po_0p35, 8.2 um
+     - lifts BPCT 0.17 V above BPCD at 18 uA
    * - Mbpcin
-     - pfet_01v8, 5.08/0.3 um, well on BPCT
-     - one finger of Minput at its density (16 uA), gate and drain at ground, so BPCT is one input-pair VSG above ground
+     - nfet_01v8, 2.48/0.4 um
+     - diode at the Mcmo1rep density, so BPCD copies VCMO1
    * - Mbpcrep
-     - pfet_01v8_lvt, 8/0.35 um, well on VDD
-     - diode from BPCT down to VBPC, 1.4 times the Mpcasc density
+     - pfet_01v8_lvt, 22.4/0.35 um, 2 fingers, well on VDD
+     - diode from BPCT down to VBPC at half the Mpcasc density, so DP sits about 70 mV above BPCT
    * - Msink_bpc
      - nfet_01v8, 2/1 um
      - 10 uA from VBN out of VBPC
@@ -34,139 +40,72 @@ hh_bias makes VBPC and VBNC from replicas of the first-stage devices, with no re
 PMOS side
 ---------
 
-Mpcasc copies the VSG of Mbpcrep at a slightly lower density, so the input pair drains (DP, DN) sit a little below BPCT, which is the VSG of an input device at its own current. The input pair's drain-source voltage is then its gate voltage (the hold common mode) plus a small difference, 4 to 20 mV at the corners below. A PMOS input stays saturated while its drain stays below its gate plus its threshold, and with this bias that condition no longer depends on the threshold, the supply or the resistor corner. Mpcasc keeps what is left between DP and VCMO1, which is one input VSG less VCMO1 and the small difference, and does not depend on the resistors either.
+Mpcasc keeps a fixed room above VCMO1: DP sits at VCMO1 plus the drop across Rbpc plus the VSG difference between Mpcasc and its less dense replica. That is 0.24 V at tt and leaves Mpcasc 60 to 170 mV over its vdsat at every corner and crossing, whatever the hold common mode. The input pair takes the rest, so a summing-node common mode 0.1 V below its settled level comes off the input pair alone.
+
+The input pair's well is on VDD. Its body bias is then the tail's own drain-source voltage, so the threshold rises most where the tail has the most room (0.30 V of body bias at ff, 85 C, 1.62 V against 0.17 V at ss, -40 C, where the hold common mode settles). That gives the PMOS half 60 to 70 mV more room at the hot, low-supply corners, where it was short, for 36 mV of tail room at ss, -40 C, where the tail was short too. A lower summing-node common mode also lowers the tail and raises the body bias, so the input pair's margin falls by only 0.82 V per volt of common mode. Mcmcopy_p and Mcmcopy_n, the one-tenth copies in the first-stage common-mode loop, have their wells on VDD too.
+
+Rbpc sets only the part of DP above VCMO1, about 0.17 V. Its corner moves that by about 7.5 % each way (13 mV), which the crossings below cover. The whole VBPC level is not a resistor drop, for the reason given at the end of this note.
 
 NMOS side
 ---------
 
-SP is the VGS of Mbncref at 10 uA, because Mbncrep matches Mncasc. The window for SP (from Mload's vdsat up to VCMO1 less Mncasc's vdsat) was read from the frozen hold at every corner and crossing. Its middle stays between 0.46 and 0.49 V everywhere, because VCMO1 and the two vdsat values move together. Mbncref gives 0.51 V at ss, 85 C and 0.45 V at ff, 85 C, and rises at -40 C, where the window is more than twice as wide.
+SP is the VGS of Mbncref at 10 uA, because Mbncrep matches Mncasc. The window for SP (from Mload's vdsat up to VCMO1 less Mncasc's vdsat) was read from the frozen hold at every corner and crossing. Its middle stays between 0.46 and 0.49 V everywhere, because VCMO1 and the two vdsat values move together. Mbncref gives 0.51 V at ss, 85 C and 0.45 V at ff, 85 C, and rises at -40 C, where the window is more than twice as wide. The NMOS side does not depend on the summing-node common mode.
 
-Why the resistor drops were replaced
-------------------------------------
+Hold input range
+----------------
 
-VBPC used to be VDD less a 10 uA drop across Rbpc (res_high_po, 66 um) less the VSG of Mbpcrep, and SP was the 10 uA drop across Rbnc (55 um). Both drops follow the resistor corner (about 11 % each way), which moved VBPC by about 0.2 V and SP by about 0.11 V between the high and low resistor corners. At 85 C and 1.62 V the input pair and Mpcasc share only 180 to 195 mV over their vdsat values, and Mload and Mncasc 200 to 240 mV, so either corner pushed one device out of saturation. With the resistors low at ss, 85 C the input pair sat 26 mV inside triode and A0 was 65.5 dB. With the resistors high at ff, 85 C Mpcasc was 23 mV and Mncasc 5 mV inside triode and A0 was 70.0 dB.
+The plan asks that the first stage stays saturated for a hold common mode of VCMX + beta (VOCM - 0.9 V) +/- 0.1 V at both supply extremes. The hold common mode follows the input common mode (by beta, about 0.83), so a driver whose common mode is some tens of mV off moves it. With VBPC from an input-pair finger whose gate was at ground, DP sat one input VSG above ground and the input pair's drain-source voltage was about the hold common mode itself. At 0.1 V below the settled level the input pair was in triode, and the gain read 63.2 dB at ss_cold on the ota bench and 65.3 dB at ff, 85 C, 1.62 V on the scratch deck below.
 
-The pfet_01v8_lvt cascodes stay. With pfet_01v8 cascodes (threshold 1.09 V at L = 0.3 um at ss, -40 C) VBPC would have to lie below ground at that corner. With the replica chain VBPC is 0.49 to 0.61 V over the corners.
+The room above VCMO1 is shared between three devices over the range. The tail needs its vdsat at the top of the range, and the input pair and Mpcasc need theirs at the bottom, so the sum of the three margins has to cover 0.2 V. Before the change that sum was 472 mV at ss_cold, where it was badly split (Mpcasc 313 mV, tail 102 mV, input pair 57 mV), and 386 to 422 mV at the hot, low-supply corners, where the PMOS half held only 73 to 102 mV at the bottom of the range for its two devices and the tail kept 216 to 246 mV it did not need.
+
+Three attempts were tried on a scratch DC deck: hh_bias and hh_ota alone, the summing nodes driven at each corner's settled hold common mode (from the ota bench) and 0.05 V and 0.1 V either side, the output held at +0.5 V differential and its common mode at VOCM by ideal loops, and the gain read by an AC run at 10 Hz with those loops open. It agrees with the ota bench within 0.5 dB (80.4 against 80.0 dB at ss_cold, 75.6 against 75.6 dB at ss_hot, before the change). It is not a project bench. The table gives the lowest gain of each attempt over the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_hot
+     - ss_cold
+     - ff_hot_low_rclow
+     - ss_hot_rclow
+   * - Drawn before the change
+     - 65.3 dB
+     - 63.8 dB
+     - 65.3 dB
+     - 60.5 dB
+   * - 1: VBPC from a VCMO1 replica lifted by Rbpc (4 um), pair well on the tail
+     - 68.9 dB
+     - 81.6 dB
+     - 68.1 dB
+     - 66.4 dB
+   * - 2: pair well on VDD, VBPC as drawn
+     - 74.6 dB
+     - 73.8 dB
+     - 73.5 dB
+     - 72.6 dB
+   * - 3a: both, BPCT from an NMOS diode four times the Mcmo1rep density
+     - 72.5 dB
+     - 83.2 dB
+     - 73.5 dB
+     - 69.3 dB
+   * - 3b: both, BPCT from a Mcmo1rep-density diode and Rbpc (drawn)
+     - 74.0 dB
+     - 83.2 dB
+     - 73.5 dB
+     - 73.5 dB
+
+The first attempt gives ss_cold all the room it needs but can't add room at the hot corners, where Mpcasc and the input pair share 70 to 100 mV at the bottom of the range whatever Rbpc is. The second gives the hot corners their room but leaves the input pair 10 mV over its vdsat at the bottom of the range at ss_cold. In 3a the lift is a difference of NMOS overdrives, which is 70 mV larger at ss than at ff, and Mpcasc kept only 23 mV at ff, 85 C with a density ratio of three (72.9 dB) while the input pair at ss, 85 C, res low fell to 10 mV with a ratio of four. 3b is drawn. After it the sizing tool was run again from its operating point (``dsr/README.md``), which trimmed the first-stage widths by 3 % or less, and the scratch deck read 73.4, 83.1, 73.3 and 73.2 dB.
 
 Results
 -------
 
-A0 is ``ota.a0_db`` from ``signoff sim signoff/hastyhold.toml ota --corner C`` (and ``signoff/crossings/hastyhold.toml`` for the crossings), on the schematic, before and after the change. The Mload and Mpcasc margins are the bench's own figures. The Minput and Mncasc margins (drain-source voltage less vdsat) come from a scratch copy of the same deck that also prints the operating point of the positive full-scale hold. That copy is not a project bench.
+Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` and ``signoff sim signoff/crossings/hastyhold.toml ota --corner C`` on the schematic at commit RESULTS_COMMIT. ``a0_db`` is the gain where the hold common mode settles (row ota_gain) and ``a0_range_db`` the lowest of the six reads over the range (row ota_gain_input_range, ``note_ota_gain_in_hold.rst``). The margins are the bench's own drain-source voltage less vdsat, the worse side, at the read named.
 
-.. list-table::
-   :header-rows: 1
+RESULTS_TABLE
 
-   * - Corner
-     - A0 before
-     - A0 after
-     - Minput
-     - Mpcasc
-     - Mncasc
-     - Mload
-   * - tt
-     - 81.9 dB
-     - 82.2 dB
-     - 243 mV
-     - 199 mV
-     - 119 mV
-     - 199 mV
-   * - ss_hot
-     - 74.7 dB
-     - 75.5 dB
-     - 90 mV
-     - 108 mV
-     - 102 mV
-     - 134 mV
-   * - ss_cold
-     - 83.0 dB
-     - 80.0 dB
-     - 59 mV
-     - 313 mV
-     - 135 mV
-     - 328 mV
-   * - ff_cold
-     - 86.1 dB
-     - 86.4 dB
-     - 394 mV
-     - 299 mV
-     - 141 mV
-     - 284 mV
-   * - ss_hot_rclow
-     - 65.5 dB
-     - 74.0 dB
-     - 60 mV
-     - 108 mV
-     - 102 mV
-     - 133 mV
-   * - ff_hot_low_rchigh
-     - 70.0 dB
-     - 74.2 dB
-     - 132 mV
-     - 66 mV
-     - 127 mV
-     - 80 mV
-   * - ff_hot_low_rclow
-     - 72.1 dB
-     - 73.5 dB
-     - 102 mV
-     - 66 mV
-     - 128 mV
-     - 79 mV
-   * - ff_cold_rchigh
-     - 86.6 dB
-     - 86.7 dB
-     - 430 mV
-     - 299 mV
-     - 140 mV
-     - 285 mV
+The tail is the one device that leaves saturation over the range. At ss_cold with the common mode 0.1 V up it is TAIL_SSCOLD_HIGH, against 3 mV before the change, because the input pair's body effect takes 36 mV there. The gain does not feel it (the tail sets only the common-mode current, and the first-stage loop follows it): the high reads are the highest at that corner. The sizing tool's tail headroom check states the same at its own estimate, and only a lower VCMX at ss, -40 C would lift it, which the bottom-plate switches also see.
 
-Row ota_gain_fast_hot_low_supply (ff_cold models at 85 C and 1.62 V, the same as ff_hot_low_rclow) now reads 73.5 dB. The two output polarities agree within 0.03 dB at every corner. The margins at the two resistor corners of ff, 85 C, 1.62 V are now within 1 mV of each other.
+Why the resistor drops were replaced
+------------------------------------
 
-The gain at ss_cold fell by 3 dB, because the input pair now takes the small end of the split there. The hold common mode is lowest at that corner (0.196 V), while Mpcasc keeps 313 mV. The input pair therefore has less room for a summing-node common mode below its nominal hold level at ss_cold than before (73.6 dB at -50 mV and 64.5 dB at -0.1 V, see ``note_ota_gain_in_hold.rst``). A replica that follows the hold common mode, for example one at VCMX with a drop that does not depend on the resistors, would keep that room. It was not built.
-
-Rest of the circuit
--------------------
-
-The same commit was run through the other benches on the schematic. The before figures are from the commit it started from, run the same way.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench and corner
-     - Figure
-     - Before
-     - After
-   * - loop, tt
-     - pm_dm_deg, pm_cm_deg
-     - 71.0, 101.7 deg
-     - 70.8, 101.5 deg
-   * - loop, ss_hot
-     - pm_dm_deg, pm_cm_deg
-     - 70.4, 102.8 deg
-     - 70.8, 102.6 deg
-   * - noise, tt (85 C)
-     - vn_uv
-     - 180.4 uV
-     - 179.8 uV
-   * - noise, ss_hot (85 C)
-     - vn_uv
-     - 169.1 uV
-     - 168.8 uV
-   * - noise, ff_cold (85 C)
-     - vn_uv
-     - 193.6 uV
-     - 192.3 uV
-   * - func, tt
-     - err_mv, pwr_mw
-     - 0.49 mV, 6.09 mW
-     - 0.49 mV, 6.13 mW
-   * - func, ss_cold
-     - err_mv
-     - 0.47 mV
-     - 0.48 mV
-   * - powerdown, tt
-     - pd_ua
-     - 1.65 uA
-     - 1.65 uA
-
-The chain adds 16 uA from the supply, 0.04 mW at tt. PD high takes VBP to VDD and VBN to ground, so Msrc_bpc and Msink_bpc are off, and hh_bias alone draws 6 nA from VDD in power-down (operating point at tt). Every current in the chain is mirrored from IREF, and there is no self-biased loop to start.
+VBPC used to be VDD less a 10 uA drop across Rbpc (66 um) less the VSG of Mbpcrep, and SP was the 10 uA drop across Rbnc (55 um). Both drops follow the resistor corner (about 11 % each way), which moved VBPC by about 0.2 V and SP by about 0.11 V between the high and low resistor corners. With the resistors low at ss, 85 C the input pair sat 26 mV inside triode and A0 was 65.5 dB. With the resistors high at ff, 85 C Mpcasc was 23 mV and Mncasc 5 mV inside triode and A0 was 70.0 dB. The pfet_01v8_lvt cascodes stay. With pfet_01v8 cascodes (threshold 1.09 V at L = 0.3 um at ss, -40 C) VBPC would have to lie below ground at that corner.

@@ -7,14 +7,14 @@ The track-and-hold is sized from three kinds of independent variable, as in 'Tra
 You build the tables and the sizing from the top of the work tree:
 
 ```
-make lut     # build/dsr/lut.npz, about 30 s
+make lut     # build/dsr/lut.npz and build/dsr/lut_ss_cold.npz, about 15 s
 make size    # build/dsr/sizing.csv and build/dsr/summary.txt
 python3 -m pytest -q tests/test_dsr_*.py tests/test_schematic_sizes.py
 ```
 
 `tests/test_schematic_sizes.py` finds every row of `sizing.csv` in `cells/CELL.sch` and requires the same model, L and nf, and a W within 0.5 %. When you change a size by hand, you carry the change back into the seeds and run `make size` again, so that the table and the schematic agree.
 
-`python3 -m dsr.lut --corner ss --temp 85 --out FILE` sweeps another corner of the kit's combined library. The sizing reads one table, and takes the slow corner's switch resistance from the `slow_ron_ratio` seed, which was measured by comparing the ss 85 C table with the tt 27 C table at equal gate drive.
+`python3 -m dsr.lut --corner ss --temp 85 --out FILE` sweeps another corner of the kit's combined library. `make lut` also sweeps ss at -40 C into `build/dsr/lut_ss_cold.npz`, which only the tail headroom check reads. The sizing reads the typical table, and takes the slow corner's switch resistance from the `slow_ron_ratio` seed, which was measured by comparing the ss 85 C table with the tt 27 C table at equal gate drive.
 
 ## Tables
 
@@ -62,10 +62,12 @@ CL is the whole load of one output in hold: the output capacitor, the MDAC, the 
 
 The noise bound of eq. (18) and gm,min of eq. (20) are printed in the summary but gate nothing. They refer the OTA noise with the signal gain and half the noise bandwidth of the hold loop, so they read up to 2/beta^2 low in power. The other checks in the summary (gain target, phase margin, beta, tracking pole, tail headroom) are printed for the designers.
 
+The tail headroom is checked where it binds: ss, -40 C, 1.62 V, with the summing nodes at the top of the hold input range (the `hold_cm_slow_cold` seed, the settled hold common mode of the ota bench at ss_cold, plus `hold_range`). The input pair's VSG comes from the ss -40 C tables at its sized current density. Its well is on VDD, so its body bias is the headroom itself, and the tool solves the two together: headroom = VDD - common mode - VSG(body bias = headroom). The tail's vdsat at that corner comes from the same tables at its sized density, and the target is that vdsat plus the `margin` seed.
+
 ## Limits of the estimate
 
 The noise terms are thermal, with one `gamma` for every device, and leave out flicker noise. Against the frozen-hold .noise at ss 85 C they read the load and second-stage devices low and the nulling resistor high, so the noise testbench remains the figure that counts.
 
-The phase margin is a two-pole estimate with the nulling resistor at `rz_gm2`/gm2, and the slow-corner settling uses the budget's 63 degrees with the `gbw_slow_ratio` seed. Neither replaces the loop and settle benches. The tail headroom uses the typical VSG of the input pair at the low supply.
+The phase margin is a two-pole estimate with the nulling resistor at `rz_gm2`/gm2, and the slow-corner settling uses the budget's 63 degrees with the `gbw_slow_ratio` seed. Neither replaces the loop and settle benches. The tail headroom is a table estimate at the seeded common mode. Its margin over vdsat reads -19 mV, against -9 mV from the ota bench at ss_cold with the common mode 0.1 V up.
 
 The tables hold single fingers, and the kit gives a device drawn in many fingers more current at the same bias (3.4 % for the 30 fingers of Mdrive). The OTA drawn at the sized widths therefore runs above its seeded currents. At tt, 27 C the OTA testbench gives 296 uA a side in the first stage and 1187 uA in the second, against seeds of 288.7 and 1125.3 uA. Copy new currents into the seeds only when the circuit changes, not after the widths come from the tool, because each copy would widen the devices again by the same error.
