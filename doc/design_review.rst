@@ -82,8 +82,8 @@ The first whole circuit (every block as schematic transistors) was then reviewed
    * - C2
      - ota.sp read the gain with the inputs at VCMX, zero output and an ideal CMFB. In hold the summing nodes sit 70 to 90 mV lower and the output swings 0.25 V a side, where A0 was 69.6 dB at ss_hot and 66.0 dB at ff, 85 C, 1.62 V with Mload 30 mV into triode.
      - serious
-     - VBPC and VBNC come from device replicas instead of resistor drops: VBPC from one input-pair finger and an lvt cascode replica, so the input pair keeps its drain-source voltage at the hold common mode whatever the resistor corner, and VBNC from an lvt diode. The ota bench now freezes the whole circuit in hold, with hh_cmfb and the flip-around network in place, holding +0.5 V and then -0.5 V, and reads the lower low-frequency gain from the summing nodes to the output. The gain is 73.5 dB or more at the four corners and at the four crossings of ``doc/crossings.rst``.
-     - Row ota_gain at every corner, and the project's own row ota_gain_fast_hot_low_supply at ff_cold with temp 85 C and 1.62 V. ``tests/test_frozen.py`` checks that the lower polarity is taken in both orders.
+     - VBPC and VBNC come from device replicas instead of resistor drops: VBPC from one input-pair finger and an lvt cascode replica, so the input pair keeps its drain-source voltage at the hold common mode whatever the resistor corner, and VBNC from an lvt diode. The ota bench now freezes the whole circuit in hold, with hh_cmfb and the flip-around network in place, holding +0.5 V and then -0.5 V, and reads the lower low-frequency gain from the summing nodes to the output. The gain is 73.5 dB or more at the four corners and at the four crossings of ``doc/crossings.rst``. Over the hold input range the input pair left saturation 0.1 V below the settled common mode (63.2 dB at ss_cold), so its well moved to VDD and VBPC is now referred to VCMO1 (``doc/note_cascode_bias.rst``). The bench also moves the input common mode by 0.1 V/beta each way and reads the gain there.
+     - Row ota_gain at every corner, and the project's own row ota_gain_fast_hot_low_supply at ff_cold with temp 85 C and 1.62 V. The project's own rows ota_gain_input_range (every corner) and ota_gain_input_range_fast_hot_low_supply hold the lowest gain over the range. ``tests/test_frozen.py`` checks that the lower polarity and the lowest of the range are taken in every order, and that a shift that missed the summing nodes voids the run.
    * - C3
      - At ff_cold the flip switch's bootstrap bottom plate was lifted through Mclamp before Mtop joined the top plate to the gate, so Mtop, Mcharge and Mpullup saw 2.27 V and Mstart 2.22 V at every turn-on.
      - serious
