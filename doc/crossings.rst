@@ -35,6 +35,17 @@ stress.vmax_v              2.08    see below         see below          see belo
 
 Every figure meets its row. The stress bench at 30c0e82 ran at ff_cold_rchigh, the crossing nearest its limit. At d324c99 it read 1.715, 1.715 and 1.725 V at the other three crossings, where the highest supply is not reached, and 2.087 V at ff_cold_rchigh, which the bus reorder brought to 2.034 V (``doc/note_layout.rst``).
 
+The first stage's bias was changed later, at commit cd66bee, for the hold input range (``doc/note_cascode_bias.rst``). ota then ran again at the four crossings, and loop at ff_hot_low_rclow, where the hold loop has the least margin. func, stress and the other three loop runs were not repeated.
+
+=========================  ======  ================  =================  ============  ==============
+Figure                     Limit   ff_hot_low_rclow  ff_hot_low_rchigh  ss_hot_rclow  ff_cold_rchigh
+=========================  ======  ================  =================  ============  ==============
+ota.a0_db                  >=70    74.8              75.9              76.6          85.6
+ota.a0_range_db            >=70    72.9              73.7              73.5          85.3
+loop.pm_dm_deg             >=60    68.2              not run           not run       not run
+loop.pm_cm_deg             >=60    102.7             not run           not run       not run
+=========================  ======  ================  =================  ============  ==============
+
 Two misses were found at these crossings and mended, and both cases are still run here:
 
 * ota.a0_db read 65.5 dB at ss_hot_rclow and 70.0 dB at ff_hot_low_rchigh, with Mpcasc 23 mV into triode, because VBPC and VBNC were resistor drops that followed the resistor corner. They now come from device replicas (``doc/note_cascode_bias.rst``). The project row ota_gain_fast_hot_low_supply keeps the fast, hot, low-supply case in CI. The resistor crossings can't be a row of the whole-circuit configuration, because a row's ``at`` sets only temperature, supply and parameters, and a corner added there would run every row.

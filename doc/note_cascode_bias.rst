@@ -99,11 +99,76 @@ The first attempt gives ss_cold all the room it needs but can't add room at the 
 Results
 -------
 
-Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` and ``signoff sim signoff/crossings/hastyhold.toml ota --corner C`` on the schematic at commit RESULTS_COMMIT. ``a0_db`` is the gain where the hold common mode settles (row ota_gain) and ``a0_range_db`` the lowest of the six reads over the range (row ota_gain_input_range, ``note_ota_gain_in_hold.rst``). The margins are the bench's own drain-source voltage less vdsat, the worse side, at the read named.
+Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` and ``signoff sim signoff/crossings/hastyhold.toml ota --corner C`` at commit cd66bee, with the extracted core and the other blocks as schematics. ``a0_range_db`` is the lowest of the six gain reads over the range (row ota_gain_input_range, ``note_ota_gain_in_hold.rst``). The margins are the bench's own drain-source voltage less vdsat, the worse side and polarity, at the read named. The summing nodes moved 0.100 to 0.107 V.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
 
-The tail is the one device that leaves saturation over the range. At ss_cold with the common mode 0.1 V up it is TAIL_SSCOLD_HIGH, against 3 mV before the change, because the input pair's body effect takes 36 mV there. The gain does not feel it (the tail sets only the common-mode current, and the first-stage loop follows it): the high reads are the highest at that corner. The sizing tool's tail headroom check states the same at its own estimate, and only a lower VCMX at ss, -40 C would lift it, which the bottom-plate switches also see.
+   * - Corner
+     - a0_range_db
+     - Minput, 0.1 V below
+     - Mpcasc, 0.1 V below
+     - Mncasc, settled
+     - Mload, settled
+     - Mtail, 0.1 V above
+   * - tt
+     - 81.3 dB
+     - 275 mV
+     - 132 mV
+     - 108 mV
+     - 198 mV
+     - 46 mV
+   * - ss_hot
+     - 73.6 dB
+     - 47 mV
+     - 131 mV
+     - 90 mV
+     - 132 mV
+     - 39 mV
+   * - ss_cold
+     - 82.3 dB
+     - 153 mV
+     - 159 mV
+     - 125 mV
+     - 327 mV
+     - -9 mV
+   * - ff_cold
+     - 84.4 dB
+     - 512 mV
+     - 129 mV
+     - 131 mV
+     - 282 mV
+     - 50 mV
+   * - ss_hot_rclow
+     - 73.5 dB
+     - 62 mV
+     - 90 mV
+     - 90 mV
+     - 131 mV
+     - 63 mV
+   * - ff_hot_low_rchigh
+     - 73.7 dB
+     - 81 mV
+     - 105 mV
+     - 114 mV
+     - 79 mV
+     - 64 mV
+   * - ff_hot_low_rclow
+     - 72.9 dB
+     - 97 mV
+     - 62 mV
+     - 114 mV
+     - 78 mV
+     - 88 mV
+   * - ff_cold_rchigh
+     - 85.3 dB
+     - 501 mV
+     - 171 mV
+     - 131 mV
+     - 283 mV
+     - 22 mV
+
+The tail is the one device that leaves saturation over the range. At ss_cold with the common mode 0.1 V up its drain-source voltage is 9 mV below its vdsat, against 3 mV above it before the change, because the input pair's body effect takes 36 mV there. The gain does not feel it (the tail sets only the common-mode current, and the first-stage loop follows it): the high reads are the highest at that corner. The sizing tool's tail headroom check states the same at its own estimate, and only a lower VCMX at ss, -40 C would lift it, which the bottom-plate switches also see.
 
 Why the resistor drops were replaced
 ------------------------------------

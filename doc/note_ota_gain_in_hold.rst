@@ -38,8 +38,73 @@ With the summing nodes 0.1 V below where they settle the input pair used to leav
 Results
 -------
 
-Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` on the schematic at commit RESULTS_COMMIT, and from ``signoff/crossings/hastyhold.toml`` for the crossings. Row ota_gain_fast_hot_low_supply runs the ff models at 85 C and 1.62 V with the resistors low, the same as ff_hot_low_rclow. The settled gain before the change is from the sign-off of commit 038d2f4 and ``doc/crossings.rst``.
+Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` at commit cd66bee, with the extracted core and the other blocks as schematics, and from ``signoff/crossings/hastyhold.toml`` for the crossings. Row ota_gain_fast_hot_low_supply runs the ff models at 85 C and 1.62 V with the resistors low, the same as ff_hot_low_rclow. The settled gain before the change is from the sign-off of commit 038d2f4 and ``doc/crossings.rst``.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a0_db before
+     - a0_db
+     - a0_range_db
+     - lowest read
+     - hold CM settled
+     - shift reached
+   * - tt
+     - 82.2 dB
+     - 82.0 dB
+     - 81.3 dB
+     - low neg
+     - 0.411 V
+     - -106 / +104 mV
+   * - ss_hot
+     - 75.5 dB
+     - 77.4 dB
+     - 73.6 dB
+     - low neg
+     - 0.287 V
+     - -106 / +104 mV
+   * - ss_cold
+     - 80.0 dB
+     - 83.7 dB
+     - 82.3 dB
+     - low pos
+     - 0.200 V
+     - -105 / +100 mV
+   * - ff_cold
+     - 86.4 dB
+     - 84.8 dB
+     - 84.4 dB
+     - low neg
+     - 0.529 V
+     - -105 / +103 mV
+   * - ss_hot_rclow
+     - 74.0 dB
+     - 76.6 dB
+     - 73.5 dB
+     - low pos
+     - 0.257 V
+     - -104 / +103 mV
+   * - ff_hot_low_rchigh
+     - 74.2 dB
+     - 75.9 dB
+     - 73.7 dB
+     - low pos
+     - 0.309 V
+     - -107 / +106 mV
+   * - ff_hot_low_rclow
+     - 73.5 dB
+     - 74.8 dB
+     - 72.9 dB
+     - low neg
+     - 0.280 V
+     - -104 / +104 mV
+   * - ff_cold_rchigh
+     - 86.7 dB
+     - 85.6 dB
+     - 85.3 dB
+     - low pos
+     - 0.565 V
+     - -107 / +104 mV
 
 The two polarities agree within 0.05 dB at every corner, and the low reads are the lowest everywhere.
