@@ -40,10 +40,10 @@ The first stage's bias was changed later, at commit cd66bee, for the hold input 
 =========================  ======  ================  =================  ============  ==============
 Figure                     Limit   ff_hot_low_rclow  ff_hot_low_rchigh  ss_hot_rclow  ff_cold_rchigh
 =========================  ======  ================  =================  ============  ==============
-ota.a0_db                  >=70    74.8              75.9              76.6          85.6
-ota.a0_range_db            >=70    72.9              73.7              73.5          85.3
-loop.pm_dm_deg             >=60    68.2              not run           not run       not run
-loop.pm_cm_deg             >=60    102.7             not run           not run       not run
+ota.a0_db                  >=70    74.8              75.9               76.6          85.6
+ota.a0_range_db            >=70    72.9              73.7               73.5          85.3
+loop.pm_dm_deg             >=60    68.2              not run            not run       not run
+loop.pm_cm_deg             >=60    102.7             not run            not run       not run
 =========================  ======  ================  =================  ============  ==============
 
 Two misses were found at these crossings and mended, and both cases are still run here:
