@@ -243,7 +243,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {half the Mpcasc density, so DP
-sits above BPCT} 920 300 0 0 0.18 0.18 {layer=8}
+sits 70 mV above BPCT} 920 300 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 120 0 0 {name=Msrc_bnc
 W=11.25
 L=0.5
@@ -576,8 +576,8 @@ L=8.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {18 uA lifts BPCT a cascode vdsat
-and about 80 mV above VCMO1} 1180 280 0 0 0.18 0.18 {layer=8}
+T {18 uA, lifts BPCT 0.17 V above
+VCMO1 for Mpcasc} 1180 280 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 400 0 0 {name=Mbpcin
 W=2.48
 L=0.4
