@@ -21,8 +21,8 @@ SETTLE_LIMIT = 1e-3
 HOLD_WINDOW = (3.95e-9, 23.95e-9)
 RESET_WINDOW = (-3.0e-9, -0.5e-9)
 GAIN_FREQUENCY = 10.0
-# The ota bench moves the hold common mode by 0.1 V each way through the input common mode, with
-# a nominal beta; a shift that misses 0.1 V by more than the tolerance voids the run
+# The ota bench moves the hold common mode 0.1 V each way through the input common mode.
+# A shift that misses 0.1 V by more than the tolerance voids the run.
 RANGE_PLACES = {"low": -0.1, "high": 0.1}
 RANGE_TOLERANCE = 10e-3
 COMMON_MODE_LOOPS = ["cm_first", "cm_out"]
