@@ -170,6 +170,79 @@ Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` and ``signoff
 
 The tail is the one device that leaves saturation over the range. At ss_cold with the common mode 0.1 V up its drain-source voltage is 9 mV below its vdsat, against 3 mV above it before the change, because the input pair's body effect takes 36 mV there. The gain does not feel it (the tail sets only the common-mode current, and the first-stage loop follows it): the high reads are the highest at that corner. The sizing tool's tail headroom check states the same at its own estimate, and only a lower VCMX at ss, -40 C would lift it, which the bottom-plate switches also see.
 
+Rest of the circuit
+-------------------
+
+The same design was run through the other benches at the corners where each figure is worst, with the extracted core and the other blocks as schematics. The before figures are from the sign-off of commit 038d2f4 (README and datasheet, which give the typical and worst corner of each row) and, for ff_hot_low_rclow, from ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Before
+     - After
+   * - loop, tt
+     - pm_dm_deg, pm_cm_deg
+     - 70.8, 101.6 deg
+     - 70.5, 101.5 deg
+   * - loop, ss_hot
+     - pm_dm_deg, pm_cm_deg
+     - not recorded
+     - 70.6, 102.7 deg
+   * - loop, ss_cold
+     - pm_dm_deg, pm_cm_deg
+     - not recorded, 97.2 deg
+     - 75.5, 97.9 deg
+   * - loop, ff_hot_low_rclow
+     - pm_dm_deg, pm_cm_deg
+     - 68.2, 102.5 deg
+     - 68.2, 102.7 deg
+   * - noise, tt (85 C)
+     - vn_uv
+     - 180.2 uV
+     - 179.8 uV
+   * - noise, ff_cold (85 C)
+     - vn_uv
+     - 193.2 uV
+     - 192.6 uV
+   * - func, tt
+     - err_mv, pwr_mw
+     - 1.06 mV, 6.21 mW
+     - 1.04 mV, 6.19 mW
+   * - func, ss_cold
+     - err_mv, lead_ns
+     - not recorded, 0.4994 ns
+     - 0.70 mV, 0.4994 ns
+   * - func, ff_cold
+     - err_mv, pwr_mw
+     - 1.44 mV, not recorded
+     - 1.42 mV, 6.54 mW
+   * - settle, ff_cold
+     - err_mv
+     - 0.0055 mV
+     - 0.0044 mV
+   * - startup, tt
+     - cycles
+     - 12
+     - 11
+   * - powerdown, tt
+     - pd_ua
+     - 1.65 uA
+     - 1.64 uA
+   * - stress, ff_cold
+     - vmax_v, phase_swing_v
+     - 2.04, 2.06 V
+     - 2.035, 2.052 V
+   * - model, ss_hot
+     - sndr_err_db
+     - 1.89 dB
+     - 1.95 dB
+
+The model bench at ss_hot read 101.53 dB on the transistors and 103.48 dB from the model, against 101.21 and 103.10 dB before, so the model's agreement row keeps only 0.05 dB of margin there. sfdr, track, offset and the other corners of these benches were not run on this design.
+
+The chain draws 27.6 uA from the supply as before. PD takes VBP to VDD, so Msrc_bpc is off and Rbpc and Mbpcin carry no current in power-down. Every current in the chain is mirrored from IREF, and there is no self-biased loop to start.
+
 Why the resistor drops were replaced
 ------------------------------------
 
