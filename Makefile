@@ -46,16 +46,19 @@ build/layout/hh_core.gds: layout/hh_core.tcl
 layout-png: build/layout/hh_core.gds
 	$(PYTHON_EXE) layout/hh_core_png.py build/layout/hh_core.gds doc/hh_core_layout.png
 
-# device tables and sizing
-lut: build/dsr/lut.npz
+# device tables, typical and slow, and sizing
+lut: build/dsr/lut.npz build/dsr/lut_ss85.npz
 
 build/dsr/lut.npz: dsr/lut.py | setup
 	$(PYTHON) -m dsr.lut --out $@
 
+build/dsr/lut_ss85.npz: dsr/lut.py | setup
+	$(PYTHON) -m dsr.lut --corner ss --temp 85 --out $@
+
 size: build/dsr/sizing.csv
 
-build/dsr/sizing.csv: build/dsr/lut.npz dsr/*.py dsr/seeds.toml
-	$(PYTHON) -m dsr.size --lut build/dsr/lut.npz --out $@
+build/dsr/sizing.csv: build/dsr/lut.npz build/dsr/lut_ss85.npz dsr/*.py dsr/seeds.toml
+	$(PYTHON) -m dsr.size --lut build/dsr/lut.npz --slow-lut build/dsr/lut_ss85.npz --out $@
 
 test: setup netlist size layout
 	$(PYTHON) -m pytest -q tests

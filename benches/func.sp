@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(inp_source) v(inn_source) i(vdd) i(vreference) v(vdd) v(xdut.xbody.xp) v(xdut.xbody.xn)
-+ v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)
++ v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2) v(xdut.xbody.vcmx)
 tran 0.05n 902n 0 0.25n
 
 * power over the last eight cycles, reference current included
@@ -46,6 +46,15 @@ meas tran xp_hold avg v(xdut.xbody.xp) from=880n to=900n
 meas tran xn_hold avg v(xdut.xbody.xn) from=880n to=900n
 let xcm = (xp_hold + xn_hold) / 2
 echo "xcm_hold_v = $&xcm"
+
+* Read the track-phase level of the summing nodes over the last 5 ns before PH1E
+* falls, where the bottom-plate switches conduct (core_ron sweeps around it).
+meas tran vcmx_track avg v(xdut.xbody.vcmx) from=870n to=875n
+meas tran xp_track avg v(xdut.xbody.xp) from=870n to=875n
+meas tran xn_track avg v(xdut.xbody.xn) from=870n to=875n
+let xcm_track = (xp_track + xn_track) / 2
+echo "vcmx_track_v = $&vcmx_track"
+echo "xcm_track_v = $&xcm_track"
 
 * record for the held-sample reader
 linearize v(clk) v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.xbody.ph1) v(xdut.xbody.ph1e) v(xdut.xbody.ph2)

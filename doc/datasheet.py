@@ -69,6 +69,7 @@ SUMMARY_LINES = {
     "settling slow": "t_slow",
     "r_us eq. (7) input switch": "r_us",
     "input switch typical / slow": "r_in",
+    "bottom switch typical / slow": "r_bottom",
     "OTA supply power": "power",
 }
 
@@ -699,6 +700,15 @@ def budget_lines(budget, rows, measured):
                   f"(W {switch['W']} um, L {switch['L']} um)", f"{number(budget['r_in'][1])} ohm",
                   f"{number(ron['worst'])} ohm at {where_text(ron['where'])}",
                   ratio(ron["worst"], budget["r_in"][1])])
+
+    bottom = by_name.get("core_bottom_ron")
+    if bottom is not None and bottom["entries"]:
+        device = budget["devices"]["Mbottom"]
+        lines.append(["core_bottom_ron", f"Mbottom sized for {number(budget['r_bottom'][1])} ohm at the slow corner, "
+                      f"plan's budget 30 ohm (W {device['W']} um, L {device['L']} um)",
+                      f"{number(budget['r_bottom'][1])} ohm",
+                      f"{number(bottom['worst'])} ohm at {where_text(bottom['where'])}",
+                      ratio(bottom["worst"], budget["r_bottom"][1])])
 
     # gain
     a0_min_db = 20 * math.log10(budget["a0_min"][0])

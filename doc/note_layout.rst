@@ -69,7 +69,7 @@ Checks and results
    * - Wiring capacitance (``hh_core.wiring_fF``)
      - 1,232 fF
 
-Row core_input_ron reads the input switches' on-resistance from INP to AP and from INN to AN at 11 input levels from 0.65 to 1.15 V, with the bootstrap charged and 100 uA drawn from the bottom plate 14 ns before the end of a 24 ns track phase (``benches/core_ron.sp``). The bench also prints the flip, bottom-plate and common-mode switches. Figures in ohm, extracted core:
+Row core_input_ron reads the input switches' on-resistance from INP to AP and from INN to AN at 11 input levels from 0.65 to 1.15 V, with the bootstrap charged and 100 uA drawn from the bottom plate 14 ns before the end of a 24 ns track phase (``benches/core_ron.sp``). The bench also prints the flip switches, and the bottom-plate and common-mode switches at VCMX - 0.1 V, VCMX and VCMX + 0.1 V, where VCMX comes from hh_bias at the corner (``doc/note_bottom_plate_switch.rst``). Figures in ohm, extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -80,27 +80,27 @@ Row core_input_ron reads the input switches' on-resistance from INP to AP and fr
      - Bottom-plate
      - Common-mode
    * - tt
-     - 22.2
+     - 22.1
      - 22.3
-     - 19.1
-     - 757
+     - 17.9
+     - 707
    * - ss_hot
      - 34.6
      - 34.3
-     - 41.1
-     - 1732
+     - 30.5
+     - 1238
    * - ss_cold
-     - 25.2
+     - 25.1
      - 24.9
-     - 37.1
-     - 1688
+     - 18.0
+     - 705
    * - ff_cold
      - 11.8
      - 12.0
-     - 8.9
-     - 401
+     - 9.1
+     - 408
 
-At ss_hot the schematic reads 33.4 ohm for the input switches and 42.7 ohm for the bottom-plate path (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds wiring capacitance to each switch's gate and top nodes, which lowers the bootstrapped gate drive a little.
+At ss_hot the schematic reads 33.4 ohm for the input switches and 32.2 ohm for the bottom-plate path (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds wiring capacitance to each switch's gate and top nodes, which lowers the bootstrapped gate drive a little.
 
 In the whole circuit, ``signoff sim signoff/hastyhold.toml func --corner tt`` with the extracted core reads err_mv = 0.87 mV and pwr_mw = 5.94 mW. The same run with ``--schematic`` (the core's schematic, which no longer holds wire estimates) reads 0.53 mV and 5.85 mW. The extraction puts about 100 fF on each summing node and 120 fF on each bottom-plate node, against the 8 fF and 15 fF that the schematic's wire estimates assumed.
 

@@ -16,6 +16,7 @@ from dsr.tables import TableError, load
 SEEDS = Path(__file__).with_name("seeds.toml")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 GRID = 0.01
+SWITCHES = ("Mswitch", "Mbottom", "Mcm")
 FINGER_MAX = 10.0
 TOLERANCE = 1e-4
 
@@ -126,12 +127,18 @@ def size_for_gm(table, name, device, current, gm_target, vdsat_min):
     return sized
 
 
+def summing_top(samp):
+    """Highest source level of the bottom-plate switches at the slow corner."""
+    return samp["vcmx_slow"] + samp["vcmx_span"]
+
+
 def ron_per_um(table, L, vgs, vsb):
     return 1.0 / table.value("gds", L, vgs, 0.0, vsb)
 
 
-def size_switch(table, name, device, vgs, vsb, resistance, ratio, why):
-    width = ratio * ron_per_um(table, device["L"], vgs, vsb) / resistance
+def size_switch(table, name, device, vgs, vsb, resistance, why, slow=None):
+    """Width for a resistance read from the slow table where one is given, loads from the typical one."""
+    width = ron_per_um(slow or table, device["L"], vgs, vsb) / resistance
     point = table.point(device["L"], vgs, 0.0, vsb)
     return Sized(name, device["cell"], table.kind, device["L"], width, 0.0, vgs, 0.0, vsb,
                  gds=point["gds"] * width, vdsat=point["vdsat"], cgg=point["cgg"] * width,
@@ -144,10 +151,11 @@ def off_capacitance(table, L, width, vsb):
     return table.value("cdd", L, 0.0, 0.0, vsb) * width
 
 
-def solve(seeds, tables):
+def solve(seeds, tables, slow_tables):
     conv, currents, ota, hold = seeds["converter"], seeds["currents"], seeds["ota"], seeds["hold"]
     noise, samp, cmfb, devices = seeds["noise"], seeds["sampling"], seeds["cmfb"], seeds["devices"]
     table = {name: table_for(tables, name, device) for name, device in devices.items()}
+    slow = {name: table_for(slow_tables, name, devices[name]) for name in SWITCHES}
 
     # Fix the capacitors and the converter figures
     unit = eq.mim_capacitance(samp["unit_side"], samp["unit_side"])
@@ -199,7 +207,7 @@ def solve(seeds, tables):
         # Place the nulling resistance at a multiple of 1/gm2
         null = devices["Mnull"]
         rz = ota["rz_gm2"] / mdrive.gm
-        mnull = size_switch(table["Mnull"], "Mnull", null, null["vgs"], null["vsb"], rz, 1.0, "")
+        mnull = size_switch(table["Mnull"], "Mnull", null, null["vgs"], null["vsb"], rz, "")
         mnull.reason = (f"triode {rz:.0f} ohm = {ota['rz_gm2']:.2f}/gm2 "
                         f"at vgs {null['vgs']:.2f} V")
 
@@ -210,19 +218,19 @@ def solve(seeds, tables):
         r_is = eq.r_is(alpha, tau_u, r_us, cs, cs + cp)
         r_os = eq.r_os_two_stage(alpha, tau_u, eq.beta_c(cc, c1), mdrive.gm, cl, cc)
 
-        # Size the switches at the slow corner
-        ratio = samp["slow_ron_ratio"]
+        # Size the switches from the slow tables, each at the top of its source range
         boot_slow = boost * vdd_min
         r_switch = min(r_ua, r_us, samp["input_switch"])
         why = "eq. (7)" if r_switch < samp["input_switch"] else "tracking budget"
         mswitch = size_switch(table["Mswitch"], "Mswitch", devices["Mswitch"], boot_slow,
-                              samp["input_top"], r_switch, ratio, why)
+                              samp["input_top"], r_switch, why, slow["Mswitch"])
         r_bottom = min(r_is, samp["bottom_switch"])
         why = "eq. (5)" if r_bottom < samp["bottom_switch"] else "tracking budget"
-        mbottom = size_switch(table["Mbottom"], "Mbottom", devices["Mbottom"],
-                              vdd_min - samp["vcmx"], samp["vcmx"], r_bottom, ratio, why)
-        mcm = size_switch(table["Mcm"], "Mcm", devices["Mcm"], vdd_min - samp["vcmx"],
-                          samp["vcmx"], samp["cm_switch"], ratio, "common-mode level only")
+        top = summing_top(samp)
+        mbottom = size_switch(table["Mbottom"], "Mbottom", devices["Mbottom"], vdd_min - top, top,
+                              r_bottom, why, slow["Mbottom"])
+        mcm = size_switch(table["Mcm"], "Mcm", devices["Mcm"], vdd_min - top, top,
+                          samp["cm_switch"], "common-mode level only", slow["Mcm"])
 
         # Share the bootstrap charge with the switch gate
         gate = mswitch.cgg * (1 + samp["boot_overhead"])
@@ -259,7 +267,7 @@ def solve(seeds, tables):
         devices=dict(Mtail=mtail, Minput=minput, Mpcasc=mpcasc, Mncasc=mncasc, Mload=mload,
                      Mdrive=mdrive, Msource=msource, Mnull=mnull, Mswitch=mswitch,
                      Mbottom=mbottom, Mcm=mcm),
-        table_of=tables)
+        table_of=tables, slow_of=slow)
 
 
 def figures(seeds, result):
@@ -319,14 +327,15 @@ def figures(seeds, result):
                                                         hold["step"], hold["error"], slow_slew))
 
     # Check the switches and the tracking pole
-    vdd, vdd_min, ratio = conv["vdd"], conv["vdd_min"], samp["slow_ron_ratio"]
+    vdd, vdd_min = conv["vdd"], conv["vdd_min"]
     tt = result["table_of"][devices["Mswitch"].kind]
+    slow = result["slow_of"]
     sw, bottom = devices["Mswitch"], devices["Mbottom"]
-    boost = result["boost"]
+    boost, top = result["boost"], summing_top(samp)
     out["r_in_typ"] = ron_per_um(tt, sw.L, boost * vdd, samp["input_top"]) / sw.width
-    out["r_in_slow"] = ratio * ron_per_um(tt, sw.L, boost * vdd_min, samp["input_top"]) / sw.width
+    out["r_in_slow"] = ron_per_um(slow["Mswitch"], sw.L, boost * vdd_min, samp["input_top"]) / sw.width
     out["r_bottom_typ"] = ron_per_um(tt, bottom.L, vdd - samp["vcmx"], samp["vcmx"]) / bottom.width
-    out["r_bottom_slow"] = ratio * ron_per_um(tt, bottom.L, vdd_min - samp["vcmx"], samp["vcmx"]) / bottom.width
+    out["r_bottom_slow"] = ron_per_um(slow["Mbottom"], bottom.L, vdd_min - top, top) / bottom.width
     tau_track = (samp["source"] + out["r_in_slow"]) * cs + out["r_bottom_slow"] * (cs + result["cp"])
     out["tracking_pole"] = 1.0 / (2 * math.pi * tau_track)
 
@@ -437,7 +446,7 @@ def write_csv(path, table):
         writer.writerows(table)
 
 
-def summary_text(seeds, result, out, corner):
+def summary_text(seeds, result, out, corner, slow_corner):
     devices = result["devices"]
     samp = seeds["sampling"]
     lines = [
@@ -492,8 +501,9 @@ def summary_text(seeds, result, out, corner):
     for name, passed, gates, text in out["checks"]:
         lines.append(f"{name:<18}{'pass' if passed else 'FAIL':<8}{'yes' if gates else 'no':<7}{text}")
     lines += ["",
-              f"Switch resistances at the slow corner are the table's times {samp['slow_ron_ratio']}, "
-              f"with the gate drive of a {seeds['converter']['vdd_min']} V supply.",
+              f"Switch resistances at the slow corner are from the {slow_corner} tables with the gate drive "
+              f"of a {seeds['converter']['vdd_min']} V supply, the bottom-plate switch with its source "
+              f"at {summing_top(samp):.2f} V.",
               "The slow settling takes the budget's phase margin and the seeds' GBW ratio, "
               "not a simulation.",
               "The tail headroom uses the typical VSG of the input pair.",
@@ -504,6 +514,7 @@ def summary_text(seeds, result, out, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the track-and-hold from look-up tables.")
     parser.add_argument("--lut", type=Path, required=True)
+    parser.add_argument("--slow-lut", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--seeds", type=Path, default=SEEDS)
     args = parser.parse_args(argv)
@@ -512,8 +523,10 @@ def main(argv=None):
     try:
         seeds = load_seeds(args.seeds)
         tables = load(args.lut)
-        print(f"size: tables from {args.lut}, seeds from {args.seeds}", flush=True)
-        result = solve(seeds, tables)
+        slow_tables = load(args.slow_lut)
+        print(f"size: tables from {args.lut}, switches at the slow corner from {args.slow_lut}, "
+              f"seeds from {args.seeds}", flush=True)
+        result = solve(seeds, tables, slow_tables)
         print(f"size: parasitics settled after {result['iterations']} iterations, "
               f"beta {result['beta']:.3f}", flush=True)
         out = figures(seeds, result)
@@ -522,7 +535,8 @@ def main(argv=None):
         return 1
 
     corner = f"{tables['nfet'].corner} {tables['nfet'].temp:g} C"
-    text = summary_text(seeds, result, out, corner)
+    slow_corner = f"{slow_tables['nfet'].corner} {slow_tables['nfet'].temp:g} C"
+    text = summary_text(seeds, result, out, corner, slow_corner)
     summary = args.out.with_name("summary.txt")
     summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(text)

@@ -9,6 +9,7 @@ from dsr.size import figures, load_seeds, rows, solve
 from dsr.tables import load
 
 TABLE = Path(__file__).resolve().parents[1] / "build" / "dsr" / "lut.npz"
+SLOW_TABLE = TABLE.with_name("lut_ss85.npz")
 
 NAMES = {
     "hh_ota": ["Mtail", "Minput_p", "Minput_n", "Mpcasc_p", "Mpcasc_n", "Mncasc_p", "Mncasc_n",
@@ -28,9 +29,16 @@ def tables():
 
 
 @pytest.fixture(scope="module")
-def sized(tables):
+def slow_tables():
+    assert SLOW_TABLE.is_file(), f"{SLOW_TABLE} is missing: build it with 'make lut' before this test"
+    print(f"slow tables from {SLOW_TABLE}")
+    return load(SLOW_TABLE)
+
+
+@pytest.fixture(scope="module")
+def sized(tables, slow_tables):
     seeds = load_seeds()
-    result = solve(seeds, tables)
+    result = solve(seeds, tables, slow_tables)
     return seeds, result, figures(seeds, result)
 
 
@@ -63,6 +71,23 @@ def test_sizing_meets_its_gates(sized):
 
     # Load the output stage with the output capacitor and the MDAC
     assert result["cl"] > seeds["ota"]["cload"] + seeds["sampling"]["load"]
+
+
+def test_slow_switch_estimate(tables, slow_tables, sized):
+    print("bottom-plate switch at ss 85 C against the typical table")
+    seeds, result, out = sized
+    slow = slow_tables["nfet"]
+    assert (slow.corner, slow.temp) == ("ss", 85.0)
+    bottom = result["devices"]["Mbottom"]
+    top = seeds["sampling"]["vcmx_slow"] + seeds["sampling"]["vcmx_span"]
+    vdd_min = seeds["converter"]["vdd_min"]
+    # The estimate is the slow table's 1/gds at vds = 0 over the width, with the source at the top
+    expected = 1.0 / slow.value("gds", bottom.L, vdd_min - top, 0.0, top) / bottom.width
+    assert out["r_bottom_slow"] == pytest.approx(expected, rel=1e-9)
+    assert out["r_bottom_slow"] <= seeds["sampling"]["bottom_switch"] * 1.01
+    # The slow table reads 20 to 45 % above the typical one at the same bias
+    typical = 1.0 / tables["nfet"].value("gds", bottom.L, vdd_min - top, 0.0, top) / bottom.width
+    assert 1.2 < out["r_bottom_slow"] / typical < 1.45
 
 
 def test_rows_have_every_device(sized):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dsr import lut
-from dsr.size import layout, main as size_main
+from dsr.size import layout, main as size_main, size_switch, summing_top
 from dsr.tables import PARAMS, TableError, load
 
 # Unequal axis lengths, so that a swapped axis changes the shape
@@ -81,12 +81,37 @@ def test_bias_and_width(table_file):
         nfet.value("id", 3.0, 1.0, 0.9, 0.0)
 
 
-def test_missing_table_fails(tmp_path):
-    print("missing table")
+def test_missing_table_fails(tmp_path, table_file):
+    print("missing typical or slow table")
     with pytest.raises(TableError, match="not found"):
         load(tmp_path / "absent.npz")
-    assert size_main(["--lut", str(tmp_path / "absent.npz"), "--out", str(tmp_path / "s.csv")]) == 1
-    assert not (tmp_path / "s.csv").exists()
+    absent = str(tmp_path / "absent.npz")
+    for typical, slow in ((absent, str(table_file)), (str(table_file), absent)):
+        assert size_main(["--lut", typical, "--slow-lut", slow, "--out", str(tmp_path / "s.csv")]) == 1
+        assert not (tmp_path / "s.csv").exists()
+    with pytest.raises(SystemExit):
+        size_main(["--lut", str(table_file), "--out", str(tmp_path / "s.csv")])
+
+
+def test_switch_width_from_the_slow_table(tmp_path, table_file):
+    print("synthetic tables: switch width from the slow table at the top of the summing-node range")
+    path = tmp_path / "slow.npz"
+    lut.save(path, {"nfet": synthetic(50e-6), "pfet": synthetic(15e-6)}, "ss", 85.0, AXES)
+    slow = load(path)["nfet"]
+    typical = load(table_file)["nfet"]
+    device = {"cell": "hh_sampnet", "L": 0.15, "nf": 13}
+
+    # Source at 0.5 + 0.1 V, gate at 1.62 V: vt = 0.4 + 0.015 + 0.12 = 0.535, overdrive 0.485,
+    # gds = 50u / 0.15 * 0.485^2 + 1n = 78.409 uS/um, so 26 ohm needs 12753.6 / 26 = 490.52 um
+    top = summing_top({"vcmx_slow": 0.5, "vcmx_span": 0.1})
+    assert top == pytest.approx(0.6)
+    sized = size_switch(typical, "Mbottom", device, 1.62 - top, top, 26.0, "test", slow)
+    assert sized.width == pytest.approx(490.52, rel=1e-3)
+    # The typical table alone, at twice the conductance, gives half the width
+    alone = size_switch(typical, "Mbottom", device, 1.62 - top, top, 26.0, "test")
+    assert alone.width == pytest.approx(245.26, rel=1e-3)
+    # Loads come from the typical table: cdd 0.7 fF/um
+    assert sized.cdd == pytest.approx(0.7e-15 * 490.52, rel=1e-3)
 
 
 def test_garbled_table_fails(tmp_path, table_file):

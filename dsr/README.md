@@ -7,14 +7,14 @@ The track-and-hold is sized from three kinds of independent variable, as in 'Tra
 You build the tables and the sizing from the top of the work tree:
 
 ```
-make lut     # build/dsr/lut.npz, about 30 s
+make lut     # build/dsr/lut.npz (tt 27 C) and build/dsr/lut_ss85.npz (ss 85 C), under 30 s each
 make size    # build/dsr/sizing.csv and build/dsr/summary.txt
 python3 -m pytest -q tests/test_dsr_*.py tests/test_schematic_sizes.py
 ```
 
 `tests/test_schematic_sizes.py` finds every row of `sizing.csv` in `cells/CELL.sch` and requires the same model, L and nf, and a W within 0.5 %. When you change a size by hand, you carry the change back into the seeds and run `make size` again, so that the table and the schematic agree.
 
-`python3 -m dsr.lut --corner ss --temp 85 --out FILE` sweeps another corner of the kit's combined library. The sizing reads one table, and takes the slow corner's switch resistance from the `slow_ron_ratio` seed, which was measured by comparing the ss 85 C table with the tt 27 C table at equal gate drive.
+`python3 -m dsr.lut --corner ss --temp 85 --out FILE` sweeps another corner of the kit's combined library. The sizing reads the typical table for every operating point and parasitic, and the ss 85 C table (`--slow-lut`) for the switch resistances at the slow corner.
 
 ## Tables
 
@@ -35,7 +35,7 @@ Every seed is in `dsr/seeds.toml`. Each device names its model (`kind`), L and n
 
 The input pair and the second-stage driver are sized for a transconductance (`for_gm`). Their `vdsat` is a ceiling, and when the needed gm/Id would take vdsat below `vdsat_min` the tool raises the current and says so in the reason column.
 
-The switch targets are in the tool's own terms: the typical table's resistance at the slow-corner gate drive, times `slow_ron_ratio`. That estimate reads below the switch resistance testbench at ss 85 C, which covers each switch's whole voltage range. The bootstrapped gate drive comes from the charge shared between Cboot and the switch gate.
+The switch targets are resistances at ss 85 C from the slow table, with the gate driven from the 1.62 V supply and the source at the top of each switch's range. The input switch is read at `input_top`. The bottom-plate and common-mode switches are read at `vcmx_slow + vcmx_span`, the VCMX that the whole circuit settles to at ss 85 C plus the plan's 0.1 V. A one-finger table still reads a little below the core's switch testbench (`benches/core_ron.sp`, 7 % for the bottom-plate switch), so the targets leave that much margin to the project's rows. The bootstrapped gate drive comes from the charge shared between Cboot and the switch gate.
 
 ## Gates
 
