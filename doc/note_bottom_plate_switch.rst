@@ -1,9 +1,7 @@
 Bottom-plate switch
 ===================
 
-Mbottom shorts XP to XN while PH1E is high, and Mcm_p and Mcm_n hold both summing nodes at VCMX. The differential input current of the tracking phase flows through Mbottom, so its resistance adds to the tracking pole. The plan budgets 30 ohm or less at every corner over VCMX +/- 0.1 V. Mbottom is a standard nfet_01v8 of 72 um in 12 fingers of 6 um at L = 0.15 um.
-
-Mbottom was first drawn at 48 um, which gave 36 ohm at VCMX = 0.45 V at ss, -40 C (schematic), and was then widened to 72 um.
+Mbottom shorts XP to XN while PH1E is high, and Mcm_p and Mcm_n hold both summing nodes at VCMX. The differential input current of the tracking phase flows through Mbottom, so its resistance adds to the tracking pole. The plan budgets 30 ohm or less at every corner over VCMX +/- 0.1 V, and the project's row core_bottom_ron (``signoff/hh_core.toml``) holds it there on the extracted core. Mbottom is a standard nfet_01v8 of 79.04 um in 13 fingers of 6.08 um at L = 0.15 um, sized by ``make size`` from the ss 85 C table.
 
 Where the switch works
 ----------------------
@@ -34,37 +32,126 @@ The summing nodes sit at VCMX while the bottom-plate switches conduct. VCMX come
      - 0.465 V
      - 0.365 to 0.565 V
 
-The func figures come from ``signoff sim signoff/hastyhold.toml func`` on the extracted core. The summing nodes in track match VCMX within 0.03 mV at every corner.
+The func figures come from ``signoff sim signoff/hastyhold.toml func`` on the extracted core with Mbottom at 72 um. The summing nodes in track match VCMX within 0.03 mV at every corner.
 
 ``benches/core_ron.sp`` used to sweep 0.35, 0.45 and 0.55 V at every corner. That range reads the ss corners up to 0.18 V above any level where the switch conducts in the circuit, and the 41.1 ohm that it gave at ss_hot was read at 0.55 V. The bench now instantiates hh_bias (its schematic netlist) with the 20 uA reference and PD low, and drives each probe's VCMX through a follower at the bias output plus -0.1, 0 or +0.1 V.
+
+Widths tried
+------------
 
 Each figure below is ``ron_bottom_max`` of ``signoff sim signoff/hh_core.toml core_ron --corner CORNER`` on the extracted core. It reads the differential drop across Mbottom, with the two Mcm in series beside it, for 100 uA.
 
 .. list-table::
    :header-rows: 1
 
-   * - Sweep
+   * - Mbottom
+     - Sweep
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - 0.35 to 0.55 V (sign-off of 038d2f4)
+   * - 72 um, 12 x 6 um
+     - 0.35 to 0.55 V (sign-off of 038d2f4)
      - 19.1 ohm
      - 41.1 ohm
      - 37.1 ohm
      - 8.9 ohm
-   * - VCMX +/- 0.1 V
+   * - 72 um, 12 x 6 um
+     - VCMX +/- 0.1 V
      - 17.9 ohm
      - 30.5 ohm
      - 18.0 ohm
      - 9.1 ohm
+   * - 79.04 um, 13 x 6.08 um
+     - VCMX +/- 0.1 V
+     - 16.3 ohm
+     - 27.8 ohm
+     - 16.4 ohm
+     - 8.2 ohm
 
-At the real level the switch misses the budget only at ss_hot, by 0.5 ohm.
+Mbottom was first drawn at 48 um, which gave 36 ohm at VCMX = 0.45 V at ss, -40 C (schematic), and was then widened to 72 um in 12 fingers. At the real level the 72 um switch misses the budget only at ss_hot, by 0.5 ohm, so a standard device about 10 % wider is enough. A low-threshold device was not used, because the standard one keeps the PH1E load, the summing-node capacitance and the channel charge that Ccancel_p and Ccancel_n were tuned against within 10 % of where they were. A layout at 78 um (13 x 6 um) passed DRC and LVS and was not simulated before the sizing tool set 79.04 um. The schematic reads 29.4 ohm at ss_hot (``--schematic``), because its nrd and nrs add series resistance that the C-only extraction leaves out.
+
+A 14-finger switch of 78.96 um (14 x 5.64 um) was also drawn, DRC and LVS clean, to keep an even finger count. It was run only through the model bench, below.
+
+Symmetry of the summing nodes
+-----------------------------
+
+With an even number of fingers both outer diffusion stripes of Mbottom belong to the same net. At 12 fingers XP had seven stripes and XN six, so XP carried 1.74 um2 more junction area (13.62 against 11.88 um2 in the extraction) on top of the wiring difference. Mbottom now has 13 fingers, so XP and XN each get seven stripes and one outer stripe. In the C-only extraction the wiring on XP and XN reads 101.36 and 101.05 fF, against 100.75 and 99.19 fF before, so the wiring difference fell from 1.56 to 0.31 fF. The 14-finger switch reads 102.07 and 100.60 fF (1.47 fF) with 1.64 um2 more junction on XP. The cross capacitances to the other side's bottom plate (6.3 fF from XP to AN, 7.1 fF from XN to AP) are set by the array and did not change.
+
+Effect on the whole circuit
+---------------------------
+
+Each figure is one ``signoff sim signoff/hastyhold.toml BENCH --corner CORNER --samples 0`` on the extracted core. The columns are Mbottom at 72 um in 12 fingers and at 79.04 um in 13 fingers, with the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - 72 um
+     - 79.04 um
+   * - func, tt
+     - err_mv, pwr_mw, lead_ns
+     - 1.061 mV, 6.207 mW, 0.3367
+     - 0.959 mV, 6.208 mW, 0.3333
+   * - func, ss_hot
+     - err_mv, lead_ns, gap_rise_ns, gap_fall_ns
+     - 0.713 mV, 0.4903, 0.6780, 0.8792
+     - 0.900 mV, 0.4860, 0.6809, 0.8788
+   * - func, ss_cold
+     - err_mv, lead_ns, gap_rise_ns, gap_fall_ns
+     - 0.740 mV, 0.4994, 0.7117, 0.8721
+     - 0.883 mV, 0.4960, 0.7156, 0.8721
+   * - func, ff_cold
+     - err_mv, lead_ns, gap_rise_ns, gap_fall_ns
+     - 1.441 mV, 0.2444, 0.3532, 0.4520
+     - 1.056 mV, 0.2422, 0.3558, 0.4520
+   * - func, ff_cold
+     - hold_end_mv, hold common mode of XP
+     - 0.0048 mV, 0.538 V
+     - 0.0043 mV, 0.532 V
+   * - track, ss_hot
+     - dev_db
+     - 0.235 dB
+     - 0.231 dB
+   * - settle, ss_hot
+     - err_mv
+     - 0.0031 mV
+     - 0.0011 mV
+   * - noise, ff_cold at 85 C
+     - vn_uv, beta
+     - 193.2 uV, 0.776
+     - 193.8 uV, 0.772
+   * - stress, ff_cold
+     - vmax_v, phase_swing_v
+     - 2.04 V, 2.06 V (sign-off of 038d2f4)
+     - 2.036 V, 2.058 V
+   * - loop, ss_hot
+     - pm_dm_deg, pm_cm_deg
+     - not run
+     - 70.6 deg, 102.6 deg
+   * - model, ss_hot
+     - sfdr_transistor_dbc, sndr_transistor_db
+     - 102.6 dBc, 101.21 dB
+     - 109.4 dBc, 108.94 dB
+   * - model, ss_hot
+     - sndr_model_db, sndr_err_db (limit 2)
+     - 103.10 dB, 1.89 dB
+     - 116.73 dB, 7.79 dB
+
+The 7 um of extra gate add roughly 10 fF to PH1E, so PH1E falls 2 to 4 ps later and the lead shrinks by that much. The extra channel charge lowers the hold common mode of the summing nodes by 3 mV at ss_cold and 6 mV at ff_cold. The feedback factor falls by 0.4 %, which costs 0.6 uV of noise.
+
+Model agreement
+---------------
+
+The symmetric switch misses row model_agreement at ss_hot. In the transistors' 64-sample record at ss_hot the second harmonic (1.875 MHz) fell from -102.6 to -122.4 dBc, and the third harmonic (7.1875 MHz) at -109.4 dBc now sets the SNDR. The model follows the second harmonic (-122.7 dBc), because its common-mode conversion comes from the frozen hold of the same core (``cm_to_dm`` fell from 0.0031 to 0.00031). Its third harmonic is 0.56 uV against the transistors' 1.52 uV, which is the shortfall recorded in ``doc/note_model_agreement.rst``, so the model reads 116.73 dB against 108.94 dB. The 14-finger switch, whose asymmetry is 6 % below that of the 72 um switch, reads 101.56 dB on the transistors and 103.75 dB in the model, 2.20 dB apart, and misses the row too. At 72 um the same bench reads 1.89 dB.
+
+Fitting the held levels of the model's sequence deck at ss_hot with a cubic, after a term for the previous held value, gives a static third-order error of about 0.6 uV that the model leaves out. Added to the model it raises its third harmonic and takes the ss_hot difference to 2.2 dB with the 13-finger switch (1.6 dB at 72 um). That was tried on the run folders only and is not in the model. The rest of the third harmonic depends on the input's motion and has no block deck yet.
 
 Sizing estimate
 ---------------
 
-The sizing tool used to estimate the slow-corner resistance as the typical table's value at a 1.62 V gate drive times 1.35, with the source at 0.45 V, and read 27.6 ohm for 72 um. It now reads the ss 85 C table (``build/dsr/lut_ss85.npz``, built by ``make lut``) with the source at ``vcmx_slow + vcmx_span`` = 0.47 V, and reads 28.5 ohm for 72 um against the bench's 30.5 ohm. The remaining 7 % was not split up further. The table holds one 5 um finger, against 12 fingers of 6 um in the core.
+The sizing tool used to estimate the slow-corner resistance as the typical table's value at a 1.62 V gate drive times 1.35, with the source at 0.45 V, and read 27.6 ohm for 72 um. It now reads the ss 85 C table (``build/dsr/lut_ss85.npz``, built by ``make lut``) with the source at ``vcmx_slow + vcmx_span`` = 0.47 V, and reads 28.5 ohm for 72 um against the bench's 30.5 ohm. The target of 26.0 ohm sets 79.04 um, and the bench reads 27.8 ohm, 7 % above the estimate. That gap was not split up further. The table holds one 5 um finger, against 13 fingers of 6.08 um in the core.
 
 Bench time
 ----------
@@ -111,3 +198,8 @@ core_ron is quasi-static, so its step cap was raised from 20 ps to 0.1 ns. On th
      - 52 s
 
 Both runs of each pair shared the machine with one other simulation. In the sign-off of 038d2f4, where up to twelve simulations shared eight cores, one run at 20 ps took 7.5 minutes.
+
+Not run
+-------
+
+The crossings of ``signoff/crossings/hastyhold.toml``, the sfdr, startup, offset, ota and powerdown benches, and the model bench at tt, ss_cold and ff_cold were not run with the 79.04 um switch.
