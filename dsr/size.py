@@ -524,6 +524,9 @@ def main(argv=None):
         seeds = load_seeds(args.seeds)
         tables = load(args.lut)
         slow_tables = load(args.slow_lut)
+        if slow_tables["nfet"].corner != "ss":
+            raise SizingError(f"{args.slow_lut} holds the {slow_tables['nfet'].corner} corner, "
+                              f"the switch resistances need ss")
         print(f"size: tables from {args.lut}, switches at the slow corner from {args.slow_lut}, "
               f"seeds from {args.seeds}", flush=True)
         result = solve(seeds, tables, slow_tables)

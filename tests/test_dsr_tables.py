@@ -81,7 +81,7 @@ def test_bias_and_width(table_file):
         nfet.value("id", 3.0, 1.0, 0.9, 0.0)
 
 
-def test_missing_table_fails(tmp_path, table_file):
+def test_missing_table_fails(tmp_path, table_file, capsys):
     print("missing typical or slow table")
     with pytest.raises(TableError, match="not found"):
         load(tmp_path / "absent.npz")
@@ -91,6 +91,12 @@ def test_missing_table_fails(tmp_path, table_file):
         assert not (tmp_path / "s.csv").exists()
     with pytest.raises(SystemExit):
         size_main(["--lut", str(table_file), "--out", str(tmp_path / "s.csv")])
+    # A typical table given as the slow one fails too
+    capsys.readouterr()
+    assert size_main(["--lut", str(table_file), "--slow-lut", str(table_file),
+                      "--out", str(tmp_path / "s.csv")]) == 1
+    assert "need ss" in capsys.readouterr().err
+    assert not (tmp_path / "s.csv").exists()
 
 
 def test_switch_width_from_the_slow_table(tmp_path, table_file):
