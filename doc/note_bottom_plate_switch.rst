@@ -139,6 +139,8 @@ Each figure is one ``signoff sim signoff/hastyhold.toml BENCH --corner CORNER --
      - 103.10 dB, 1.89 dB
      - 116.73 dB, 7.79 dB
 
+At the crossings (``signoff sim signoff/crossings/hastyhold.toml func``, 79.04 um) VCMX in track reads 0.384 V at ff_hot_low_rclow, 0.401 V at ff_hot_low_rchigh, 0.351 V at ss_hot_rclow and 0.481 V at ff_cold_rchigh. The lead runs from 0.242 ns (ff_cold_rchigh) to 0.485 ns (ss_hot_rclow), the non-overlap from 0.356 to 0.879 ns, and err_mv reaches 1.23 mV (ss_hot_rclow). core_ron has no crossing corners, so the switch was not read at those levels.
+
 The 7 um of extra gate add roughly 10 fF to PH1E, so PH1E falls 2 to 4 ps later and the lead shrinks by that much. The extra channel charge lowers the hold common mode of the summing nodes by 3 mV at ss_cold and 6 mV at ff_cold. The feedback factor falls by 0.4 %, which costs 0.6 uV of noise.
 
 Model agreement
@@ -202,4 +204,4 @@ Both runs of each pair shared the machine with one other simulation. In the sign
 Not run
 -------
 
-The crossings of ``signoff/crossings/hastyhold.toml``, the sfdr, startup, offset, ota and powerdown benches, and the model bench at tt, ss_cold and ff_cold were not run with the 79.04 um switch.
+The sfdr, startup, offset, ota and powerdown benches, the ota, loop and stress benches at the crossings, and the model bench at tt, ss_cold and ff_cold were not run with the 79.04 um switch.
