@@ -148,7 +148,7 @@ Model agreement
 
 The symmetric switch misses row model_agreement at ss_hot. In the transistors' 64-sample record at ss_hot the second harmonic (1.875 MHz) fell from -102.6 to -122.4 dBc, and the third harmonic (7.1875 MHz) at -109.4 dBc now sets the SNDR. The model follows the second harmonic (-122.7 dBc), because its common-mode conversion comes from the frozen hold of the same core (``cm_to_dm`` fell from 0.0031 to 0.00031). Its third harmonic is 0.56 uV against the transistors' 1.52 uV, which is the shortfall recorded in ``doc/note_model_agreement.rst``, so the model reads 116.73 dB against 108.94 dB. The 14-finger switch, whose asymmetry is 6 % below that of the 72 um switch, reads 101.56 dB on the transistors and 103.75 dB in the model, 2.20 dB apart, and misses the row too. At 72 um the same bench reads 1.89 dB.
 
-Fitting the held levels of the model's sequence deck at ss_hot with a cubic, after a term for the previous held value, gives a static third-order error of about 0.6 uV that the model leaves out. Added to the model it raises its third harmonic and takes the ss_hot difference to 2.2 dB with the 13-finger switch (1.6 dB at 72 um). That was tried on the run folders only and is not in the model. The rest of the third harmonic depends on the input's motion and has no block deck yet.
+Fitting the held levels of the model's sequence deck at ss_hot with a cubic, after a term for the previous held value, gives a static third-order error of about 0.6 uV that the model leaves out. Added to the model it raises its third harmonic and takes the ss_hot difference to 2.2 dB with the 13-finger switch (1.6 dB at 72 um). That was tried on the run folders only and is not in the model. The rest of the third harmonic does not show in the static levels of the sequence deck, so it needs a moving input, and no block deck reads it yet. Until the model carries that third harmonic, row model_agreement stays unmet at ss_hot with the 13-finger switch.
 
 Sizing estimate
 ---------------
