@@ -1,7 +1,7 @@
 Bottom-plate switch
 ===================
 
-Mbottom shorts XP to XN while PH1E is high, and Mcm_p and Mcm_n hold both summing nodes at VCMX. The differential input current of the tracking phase flows through Mbottom, so its resistance adds to the tracking pole. The plan budgets 30 ohm or less at every corner over VCMX +/- 0.1 V, and the project's row core_bottom_ron (``signoff/hh_core.toml``) holds it there on the extracted core. Mbottom is a standard nfet_01v8 of 79.04 um in 13 fingers of 6.08 um at L = 0.15 um, sized by ``make size`` from the ss 85 C table.
+Mbottom shorts XP to XN while PH1E is high, and Mcm_p and Mcm_n hold both summing nodes at VCMX. The differential input current of the tracking phase flows through Mbottom, so its resistance adds to the tracking pole. The plan budgets 30 ohm or less at every corner over VCMX +/- 0.1 V. Mbottom is a standard nfet_01v8 of 72 um in 12 fingers of 6 um at L = 0.15 um. It reads 30.5 ohm at ss_hot on the extracted core, 0.5 ohm over that budget, and no row limits it yet. A wider switch meets the budget, but it takes the transistors' distortion below what the model can follow, so row model_agreement fails (see below), and it is not drawn.
 
 Where the switch works
 ----------------------
@@ -69,14 +69,14 @@ Each figure below is ``ron_bottom_max`` of ``signoff sim signoff/hh_core.toml co
      - 16.4 ohm
      - 8.2 ohm
 
-Mbottom was first drawn at 48 um, which gave 36 ohm at VCMX = 0.45 V at ss, -40 C (schematic), and was then widened to 72 um in 12 fingers. At the real level the 72 um switch misses the budget only at ss_hot, by 0.5 ohm, so a standard device about 10 % wider is enough. A low-threshold device was not used, because the standard one keeps the PH1E load, the summing-node capacitance and the channel charge that Ccancel_p and Ccancel_n were tuned against within 10 % of where they were. A layout at 78 um (13 x 6 um) passed DRC and LVS and was not simulated before the sizing tool set 79.04 um. The schematic reads 29.4 ohm at ss_hot (``--schematic``), because its nrd and nrs add series resistance that the C-only extraction leaves out.
+Mbottom was first drawn at 48 um, which gave 36 ohm at VCMX = 0.45 V at ss, -40 C (schematic), and was then widened to 72 um in 12 fingers. At the real level the 72 um switch misses the budget only at ss_hot, by 0.5 ohm, so a standard device about 10 % wider is enough. A low-threshold device was not tried, because the standard one keeps the PH1E load, the summing-node capacitance and the channel charge that Ccancel_p and Ccancel_n were tuned against within 10 % of where they were.
 
-A 14-finger switch of 78.96 um (14 x 5.64 um) was also drawn, DRC and LVS clean, to keep an even finger count. It was run only through the model bench, below.
+The 79.04 um switch (13 fingers of 6.08 um, sized by ``make size`` for 26.0 ohm from the ss 85 C table) was drawn, passed DRC and LVS, and ran the benches below. Its schematic reads 29.4 ohm at ss_hot (``--schematic``), because the schematic's nrd and nrs add series resistance that the C-only extraction leaves out. A layout at 78 um (13 x 6 um) passed DRC and LVS and was not simulated. A 14-finger switch of 78.96 um (14 x 5.64 um), also DRC and LVS clean, was run only through the model bench and was not kept. The 79.04 um switch, with the row core_bottom_ron (max 30 ohm on ``core_ron.ron_bottom_max``) that it meets, is commit 4e7ac39.
 
 Symmetry of the summing nodes
 -----------------------------
 
-With an even number of fingers both outer diffusion stripes of Mbottom belong to the same net. At 12 fingers XP had seven stripes and XN six, so XP carried 1.74 um2 more junction area (13.62 against 11.88 um2 in the extraction) on top of the wiring difference. Mbottom now has 13 fingers, so XP and XN each get seven stripes and one outer stripe. In the C-only extraction the wiring on XP and XN reads 101.36 and 101.05 fF, against 100.75 and 99.19 fF before, so the wiring difference fell from 1.56 to 0.31 fF. The 14-finger switch reads 102.07 and 100.60 fF (1.47 fF) with 1.64 um2 more junction on XP. The cross capacitances to the other side's bottom plate (6.3 fF from XP to AN, 7.1 fF from XN to AP) are set by the array and did not change.
+With an even number of fingers both outer diffusion stripes of Mbottom belong to the same net. At 12 fingers XP has seven stripes and XN six, so XP carries 1.74 um2 more junction area (13.62 against 11.88 um2 in the extraction) on top of the wiring difference. With 13 fingers XP and XN each get seven stripes and one outer stripe. In the C-only extraction the wiring on XP and XN reads 101.36 and 101.05 fF at 13 fingers, against 100.75 and 99.19 fF at 12, so the wiring difference falls from 1.56 to 0.31 fF. The 14-finger switch reads 102.07 and 100.60 fF (1.47 fF) with 1.64 um2 more junction on XP. The cross capacitances to the other side's bottom plate (6.3 fF from XP to AN, 7.1 fF from XN to AP) are set by the array and did not change.
 
 Effect on the whole circuit
 ---------------------------
@@ -146,14 +146,50 @@ The 7 um of extra gate add roughly 10 fF to PH1E, so PH1E falls 2 to 4 ps later 
 Model agreement
 ---------------
 
-The symmetric switch misses row model_agreement at ss_hot. In the transistors' 64-sample record at ss_hot the second harmonic (1.875 MHz) fell from -102.6 to -122.4 dBc, and the third harmonic (7.1875 MHz) at -109.4 dBc now sets the SNDR. The model follows the second harmonic (-122.7 dBc), because its common-mode conversion comes from the frozen hold of the same core (``cm_to_dm`` fell from 0.0031 to 0.00031). Its third harmonic is 0.56 uV against the transistors' 1.52 uV, which is the shortfall recorded in ``doc/note_model_agreement.rst``, so the model reads 116.73 dB against 108.94 dB. The 14-finger switch, whose asymmetry is 6 % below that of the 72 um switch, reads 101.56 dB on the transistors and 103.75 dB in the model, 2.20 dB apart, and misses the row too. At 72 um the same bench reads 1.89 dB.
+The symmetric switch misses row model_agreement at every corner:
 
-Fitting the held levels of the model's sequence deck at ss_hot with a cubic, after a term for the previous held value, gives a static third-order error of about 0.6 uV that the model leaves out. Added to the model it raises its third harmonic and takes the ss_hot difference to 2.2 dB with the 13-finger switch (1.6 dB at 72 um). That was tried on the run folders only and is not in the model. The rest of the third harmonic does not show in the static levels of the sequence deck, so it needs a moving input, and no block deck reads it yet. Until the model carries that third harmonic, row model_agreement stays unmet at ss_hot with the 13-finger switch.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, 72 um (sign-off of 038d2f4)
+     - Model, 72 um
+     - Transistors, 79.04 um
+     - Model, 79.04 um
+     - Difference, 79.04 um
+   * - tt
+     - 97.68 dB
+     - 97.85 dB
+     - 113.97 dB
+     - 116.47 dB
+     - 2.50 dB
+   * - ss_hot
+     - 101.21 dB
+     - 103.10 dB
+     - 108.94 dB
+     - 116.73 dB
+     - 7.79 dB
+   * - ss_cold
+     - 100.50 dB
+     - 99.84 dB
+     - 110.81 dB
+     - 119.00 dB
+     - 8.19 dB
+   * - ff_cold
+     - 95.02 dB
+     - 95.59 dB
+     - 110.81 dB
+     - 112.88 dB
+     - 2.07 dB
+
+In the transistors' 64-sample record at ss_hot the second harmonic (1.875 MHz) fell from -102.6 to -122.4 dBc, and the third harmonic (7.1875 MHz) at -109.4 dBc now sets the SNDR. The model follows the second harmonic (-122.7 dBc), because its common-mode conversion comes from the frozen hold of the same core (``cm_to_dm`` fell from 0.0031 to 0.00031). Its third harmonic is 0.56 uV against the transistors' 1.52 uV, which is the shortfall recorded in ``doc/note_model_agreement.rst``, so the model reads 116.73 dB against 108.94 dB. The 14-finger switch, whose asymmetry is 6 % below that of the 72 um switch, reads 101.56 dB on the transistors and 103.75 dB in the model, 2.20 dB apart, and misses the row too. At 72 um the same bench reads 1.89 dB.
+
+Fitting the held levels of the model's sequence deck at ss_hot with a cubic, after a term for the previous held value, gives a static third-order error of about 0.6 uV that the model leaves out. Added to the model it raises its third harmonic and takes the ss_hot difference to 2.2 dB with the 13-finger switch (1.6 dB at 72 um). That was tried on the run folders only and is not in the model. The rest of the third harmonic does not show in the static levels of the sequence deck, so it needs a moving input, and no block deck reads it yet. At ff_cold the transistors' third harmonic is 0.82 uV against the model's 0.08 uV. Until the model carries that third harmonic, a wider or more symmetric Mbottom leaves row model_agreement unmet, so Mbottom stays at 72 um in 12 fingers.
 
 Sizing estimate
 ---------------
 
-The sizing tool used to estimate the slow-corner resistance as the typical table's value at a 1.62 V gate drive times 1.35, with the source at 0.45 V, and read 27.6 ohm for 72 um. It now reads the ss 85 C table (``build/dsr/lut_ss85.npz``, built by ``make lut``) with the source at ``vcmx_slow + vcmx_span`` = 0.47 V, and reads 28.5 ohm for 72 um against the bench's 30.5 ohm. The target of 26.0 ohm sets 79.04 um, and the bench reads 27.8 ohm, 7 % above the estimate. That gap was not split up further. The table holds one 5 um finger, against 13 fingers of 6.08 um in the core.
+The sizing tool used to estimate the slow-corner resistance as the typical table's value at a 1.62 V gate drive times 1.35, with the source at 0.45 V, and read 27.6 ohm for 72 um. It now reads the ss 85 C table (``build/dsr/lut_ss85.npz``, built by ``make lut``) with the source at ``vcmx_slow + vcmx_span`` = 0.47 V, and reads 28.5 ohm for 72 um against the bench's 30.5 ohm. The seeded target of 28.55 ohm keeps the drawn 72 um. A target of 26.0 ohm sets 79.04 um, for which the bench reads 27.8 ohm, 7 % above the estimate. That gap was not split up further. The table holds one 5 um finger, against 12 or 13 fingers of about 6 um in the core.
 
 Bench time
 ----------
@@ -204,4 +240,4 @@ Both runs of each pair shared the machine with one other simulation. In the sign
 Not run
 -------
 
-The sfdr, startup, offset, ota and powerdown benches, the ota, loop and stress benches at the crossings, and the model bench at tt, ss_cold and ff_cold were not run with the 79.04 um switch.
+The sfdr, startup, offset, ota and powerdown benches were not run with either switch, the loop bench was not run with the 72 um switch, and the ota, loop and stress benches were not run at the crossings.

@@ -34,7 +34,7 @@ The model in ``model/`` computes the held differential output of every sample fr
 Second harmonic
 ---------------
 
-Perfectly matched halves give no second harmonic, and the transistors' 64-sample record shows one 97 dB down at tt. It comes through the output common mode. The held common mode moves with the square of the held value and with the value held before, by about 1.9 mV at twice the tone frequency at tt, because the CMFB capacitors carry charge from one hold into the next and track leaves part of the last output on the outputs. The extracted core has 1.6 fF more wiring on XP than on XN and unequal cross capacitance between each summing node and the other side's bottom plate, so a common-mode step at the outputs leaves a differential step of about 0.3 % of it. Three runs give that ratio at tt: the held values of the CI sfdr record regressed on their common mode (0.0033), the held levels of the step-level sequence (0.0031) and the in-phase injection of the frozen hold (0.0031). The model takes the last, which reads 0.0030 to 0.0031 at every corner. With the 13-finger Mbottom the wiring difference fell to 0.31 fF and the ratio to 0.00031 at ss_hot (``doc/note_bottom_plate_switch.rst``).
+Perfectly matched halves give no second harmonic, and the transistors' 64-sample record shows one 97 dB down at tt. It comes through the output common mode. The held common mode moves with the square of the held value and with the value held before, by about 1.9 mV at twice the tone frequency at tt, because the CMFB capacitors carry charge from one hold into the next and track leaves part of the last output on the outputs. The extracted core has 1.6 fF more wiring on XP than on XN and unequal cross capacitance between each summing node and the other side's bottom plate, so a common-mode step at the outputs leaves a differential step of about 0.3 % of it. Three runs give that ratio at tt: the held values of the CI sfdr record regressed on their common mode (0.0033), the held levels of the step-level sequence (0.0031) and the in-phase injection of the frozen hold (0.0031). The model takes the last, which reads 0.0030 to 0.0031 at every corner.
 
 Block decks
 -----------

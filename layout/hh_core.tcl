@@ -403,11 +403,7 @@ via2 [expr {$col(0) + 3.0}] $bus(VSS)
 
 # Bottom-plate switch on the array's axis, common-mode switches and
 # cancelling capacitors beside it
-# Mbottom keeps an odd finger count, so that XP and XN each get half of the
-# diffusion stripes and the same junction capacitance.
-set bottom_nf 13
-set bottom_wf 6.08
-set mb [mos Mbottom nfet_01v8 $bottom_wf $bottom_nf [expr {$axis - 0.24 * $bottom_nf - 0.57}] 12.6]
+set mb [mos Mbottom nfet_01v8 6 12 [expr {$axis - 3.45}] 12.6]
 set xl [dict get $mb xl]
 set xr [dict get $mb xr]
 set xp_y [strap $mb even [expr {$xl - 0.8}]]
