@@ -114,7 +114,17 @@ def collect(directory, netlist):
         "cm_to_dm": hold["cm_to_dm"],
         "sampled_noise": sampled_noise, "held_noise": hold["onoise_total"],
         "sampling_delay": sequence["ph1e_delay"],
+        "static_cubic": 0.0,
     }
+
+    # third-order static error of the held levels beyond what the other effects give
+    # The OTA transfer of the frozen hold carries only part of the cubic that the clocked circuit
+    # holds at DC, so the rest is read from the sequence's own held levels.
+    start = records.COMMON_MODE_START
+    levels = sequence["sampled"]
+    static = TrackHold(values).hold(TrackHold(values).injected(levels))
+    cubic, cubic_left = effects.cubic_fit(levels[start - 1:], sequence["held"][start - 1:] - static[start - 1:])
+    values["static_cubic"] = cubic
 
     def level(fit, at):
         return float(np.polyval(fit, at))
@@ -160,6 +170,11 @@ def collect(directory, netlist):
                                        "common mode against v[n-1] v[n-2]"),
         "cm_fit_uv": Parameter(sequence["residual"] * 1e6, "uV", "sequence", "rms residual of the common-mode fit"),
         "cm_to_dm": Parameter(hold["cm_to_dm"], "", "hold", "differential output per volt of output common mode"),
+        "static_cubic_per_v2": Parameter(cubic, "1/V^2", "sequence",
+                                         "held error c3 v^3 of the held levels beyond the other static effects"),
+        "static_hd3_uv": Parameter(abs(cubic) * (2 * SIDE_AMPLITUDE) ** 3 / 4 * 1e6, "uV", "sequence",
+                                   "third harmonic of that cubic at the sfdr amplitude"),
+        "static_fit_uv": Parameter(cubic_left * 1e6, "uV", "sequence", "rms of the held levels left after the cubic fit"),
         "noise_sampled_uv": Parameter(sampled_noise * 1e6, "uV", "hold", "2kT/(beta Cs), differential"),
         "noise_held_uv": Parameter(hold["onoise_total"] * 1e6, "uV", "hold", ".noise of the frozen hold, differential"),
     }

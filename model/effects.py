@@ -31,6 +31,36 @@ def finite_gain(sampled, beta, inverse_gain, iterations=4):
     return output
 
 
+# static third-order error beyond the OTA transfer
+def static_cubic(sampled, cubic):
+    """Held error c3 v^3 that the held DC levels of the whole circuit show beyond the other static effects."""
+    return cubic * np.asarray(sampled, dtype=float) ** 3
+
+
+def cubic_fit(sampled, residual, minimum=8):
+    """Third-order coefficient of RESIDUAL against SAMPLED, fitted beside lower terms and memory.
+
+    The offset, linear and square terms and the level held one sample before are fitted too, so
+    that a gain error or the last sample's charge left in the residual does not lean on the cubic.
+    The first sample only serves as the memory of the second. Returns the cubic and the rms left
+    after the fit.
+    """
+    sampled = np.asarray(sampled, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    if sampled.size != residual.size or sampled.size < minimum + 1:
+        raise ValueError(f"cubic fit: {sampled.size} levels and {residual.size} residuals, "
+                         f"need {minimum + 1} of each")
+    if not (np.all(np.isfinite(sampled)) and np.all(np.isfinite(residual))):
+        raise ValueError("cubic fit: levels or residuals not finite")
+    if np.ptp(sampled) <= 0:
+        raise ValueError("cubic fit: the levels do not spread")
+    now, last = sampled[1:], sampled[:-1]
+    matrix = np.column_stack([np.ones(now.size), now, now ** 2, now ** 3, last])
+    solution = np.linalg.lstsq(matrix, residual[1:], rcond=None)[0]
+    left = residual[1:] - matrix @ solution
+    return float(solution[3]), float(np.sqrt(np.mean(left ** 2)))
+
+
 # slewing and linear settling
 def slew_time(step, slew_rate, omega):
     """Time spent slewing before the loop settles linearly.

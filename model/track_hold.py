@@ -10,7 +10,8 @@ class TrackHold:
 
     values holds plain numbers and polynomial coefficients (highest power first):
     ron_p, ron_n against the side's level; injection_p, injection_n against the differential
-    level a side; inverse_gain against the held output; the rest are scalars in SI units.
+    level a side; inverse_gain against the held output; static_cubic in 1/V^2; the rest are
+    scalars in SI units.
     """
 
     def __init__(self, values):
@@ -29,11 +30,12 @@ class TrackHold:
                 effects.tracked(inn, instants, constant("n")))
 
     def sampled(self, inp, inn, instants):
-        values = self.values
         side_p, side_n = self.tracked(inp, inn, instants)
-        sampled = side_p - side_n
+        return self.injected(side_p - side_n)
 
-        # add the summing-node steps of PH1E opening
+    def injected(self, sampled):
+        """Sampled differential value with the summing-node steps of PH1E opening."""
+        values = self.values
         level = sampled / 2
         injection = effects.injection_error(
             np.polyval(values["injection_p"], level), np.polyval(values["injection_n"], level),
@@ -44,6 +46,7 @@ class TrackHold:
     def hold(self, sampled):
         values = self.values
         target = effects.finite_gain(sampled, values["beta"], values["inverse_gain"])
+        target = target + effects.static_cubic(sampled, values["static_cubic"])
 
         # settle from the equalized output of track
         held = np.array([effects.settled(0.0, level, values["hold_window"], values["slew_rate"],

@@ -135,6 +135,46 @@ def test_injection_error_sign_and_scale():
     assert effects.injection_error(-1e-3, 1e-3, 1.1e-12, 1.1e-12, 1e-12, 1e-12) == pytest.approx(2.2e-3)
 
 
+# static third-order error
+def test_static_cubic_value_and_sign():
+    # 0.004 / V^2 at +/-0.5 V gives +/-0.5 mV; its third harmonic at 0.45 V is c3 a^3 / 4 = 91.1 uV
+    assert effects.static_cubic(np.array([0.5, -0.5, 0.0]), 0.004) == pytest.approx([5e-4, -5e-4, 0.0])
+    held = effects.static_cubic(0.45 * np.sin(2 * np.pi * 29 * np.arange(64) / 64), 0.004)
+    third = math.sqrt(2 * spectrum.power_spectrum(held)[87 - 64])
+    assert third == pytest.approx(0.004 * 0.45 ** 3 / 4, rel=1e-3)
+
+
+def test_cubic_fit_recovers_the_cubic_beside_lower_terms():
+    levels = np.linspace(-0.5, 0.5, 24)[np.random.default_rng(3).permutation(24)]
+    for cubic in (-2e-5, 6e-5):
+        residual = 3e-4 + 1e-3 * levels - 4e-4 * levels ** 2 + cubic * levels ** 3
+        residual[1:] += -8e-5 * levels[:-1]
+        found, left = effects.cubic_fit(levels, residual)
+        assert found == pytest.approx(cubic, rel=1e-6)
+        assert left < 1e-12
+
+
+def test_model_hold_adds_the_static_cubic():
+    values = {"beta": 0.8, "inverse_gain": [0.0, 0.0, 0.0], "hold_window": 1e-6, "slew_rate": 1e12,
+              "omega_unity": 1e10, "phase_margin": 70.0, "cm_constant": 0.0, "cm_memory": 0.0,
+              "cm_squares": [0.0, 0.0], "cm_products": [0.0, 0.0], "cm_to_dm": 0.0}
+    levels = np.array([-0.4, 0.1, 0.4])
+    plain = TrackHold(dict(values, static_cubic=0.0)).hold(levels)
+    bent = TrackHold(dict(values, static_cubic=0.01)).hold(levels)
+    assert bent - plain == pytest.approx(0.01 * levels ** 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, residual", [
+    (np.linspace(-0.5, 0.5, 5), np.zeros(5)),
+    (np.linspace(-0.5, 0.5, 24), np.zeros(23)),
+    (np.full(24, 0.2), np.zeros(24)),
+    (np.linspace(-0.5, 0.5, 24), np.full(24, np.nan)),
+])
+def test_cubic_fit_refuses_short_flat_or_garbled_levels(levels, residual):
+    with pytest.raises(ValueError):
+        effects.cubic_fit(levels, residual)
+
+
 # common mode
 def test_common_mode_recursion():
     # cm[n] = 0.45 + 0.5 cm[n-1] + 0.01 v[n]^2 - 0.02 v[n-1]^2 + 0.004 v[n] v[n-1] - 0.002 v[n-1] v[n-2],
