@@ -18,6 +18,9 @@ The model in ``model/`` computes the held differential output of every sample fr
    * - Finite gain over the swing
      - out + x(out)/beta = sampled, with x(out) the summing node that holds out
      - OTA DC transfer and beta from ``hold``
+   * - Static third-order error beyond the OTA transfer
+     - c3 v^3 added to the held value
+     - c3 fitted to the held DC levels of ``sequence`` less the model's own static value, beside offset, linear, square and one-sample memory terms
    * - Slewing and settling
      - slew until the step is within SR/wu, then two-pole settling with wu = beta GBW and zeta from PM
      - tail current, Miller and load capacitors, loop gain from ``hold``; hold window from ``sequence``
@@ -35,6 +38,42 @@ Second harmonic
 ---------------
 
 Perfectly matched halves give no second harmonic, and the transistors' 64-sample record shows one 97 dB down at tt. It comes through the output common mode. The held common mode moves with the square of the held value and with the value held before, by about 1.9 mV at twice the tone frequency at tt, because the CMFB capacitors carry charge from one hold into the next and track leaves part of the last output on the outputs. The extracted core has 1.6 fF more wiring on XP than on XN and unequal cross capacitance between each summing node and the other side's bottom plate, so a common-mode step at the outputs leaves a differential step of about 0.3 % of it. Three runs give that ratio at tt: the held values of the CI sfdr record regressed on their common mode (0.0033), the held levels of the step-level sequence (0.0031) and the in-phase injection of the frozen hold (0.0031). The model takes the last, which reads 0.0030 to 0.0031 at every corner.
+
+Static third-order error
+------------------------
+
+The OTA's DC transfer from the frozen hold gives a third harmonic of 0.15 uV at tt and 0.56 uV at ss_hot, about a third of what the clocked circuit holds at DC. The model therefore takes the cubic that is left in the sequence's held levels once its own static value (finite gain, PH1E steps and the common mode) is taken out. Offset, linear, square and one-sample memory terms are fitted beside the cubic, because the held levels also carry a gain error and a part of the level held before, which would otherwise lean on it. The bench prints the cubic (``static_cubic_per_v2``), its third harmonic at the sfdr amplitude (``static_hd3_uv``) and what the fit leaves (``static_fit_uv``).
+
+Rerun with ``--reread`` on the model bench's own run folders at the four corners (extracted core, commit bcfec3a), the cubic adds 0.47 to 0.79 uV of third harmonic and leaves 0.27 to 0.83 uV rms, and the difference from the transistors falls at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model before
+     - Model with the cubic
+     - Third harmonic of the cubic
+   * - tt
+     - 98.02 dB
+     - 98.35 dB (0.32 dB)
+     - 98.26 dB (0.24 dB)
+     - 0.62 uV
+   * - ss_hot
+     - 101.53 dB
+     - 103.48 dB (1.95 dB)
+     - 103.05 dB (1.52 dB)
+     - 0.63 uV
+   * - ss_cold
+     - 101.78 dB
+     - 102.42 dB (0.65 dB)
+     - 102.29 dB (0.52 dB)
+     - 0.47 uV
+   * - ff_cold
+     - 95.35 dB
+     - 95.78 dB (0.43 dB)
+     - 95.72 dB (0.37 dB)
+     - 0.79 uV
 
 Block decks
 -----------
