@@ -16,10 +16,12 @@ save v(clk) v(outp) v(outn) v(gatep) v(gaten) i(vprobe_p) i(vprobe_n) i(vprobe_f
 tran 0.05n 376n 0 0.25n
 
 * hold the floating nodes where the transient left them
+* Each is altered with the vector itself, because $&value keeps six digits, and 1 uV on
+* a summing node moves the frozen output by 20 mV where the gain is 87 dB (ff, -40 C).
 let last = length(time) - 1
 foreach name xp xn vcmfb gate_p top_p gate_n top_n
   let value = v(node_{$name})[last]
-  alter vhold_{$name} dc = $&value
+  alter vhold_{$name} dc = value
   alter rhold_{$name} 1
 end
 let value = v(node_ap)[last]

@@ -24,13 +24,20 @@ foreach half 0.25 -0.25
   let low = 0.9 - level
   alter vin_p dc = $&high
   alter vin_n dc = $&low
+
+  * Tighten reltol for the transient only. At reltol 1e-4 its end point is up to 20 mV from
+  * the frozen operating point at full-scale output (ff, -40 C, 87 dB), which voids the run.
+  option reltol=1e-6
   tran 0.05n 376n 0 0.25n
+  option reltol=1e-4
 
   * hold the floating nodes where the transient left them
+  * Each is altered with the vector itself, because $&value keeps six digits, and 1 uV on
+  * a summing node moves the frozen output by 20 mV where the gain is 87 dB (ff, -40 C).
   let last = length(time) - 1
   foreach name xp xn vcmfb gate_p top_p gate_n top_n
     let value = v(node_{$name})[last]
-    alter vhold_{$name} dc = $&value
+    alter vhold_{$name} dc = value
     alter rhold_{$name} 1
   end
   let value = v(node_ap)[last]

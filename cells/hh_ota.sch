@@ -201,9 +201,9 @@ spiceprefix=X
 T {high vdsat for low noise, output
 CM loop acts here only} 560 440 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 480 0 0 {name=Mnull_p
-W=398.8
+W=280
 L=0.35
-nf=40
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,8 +215,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {triode, overdrive copied from
-Mrzbias so Rz follows 1/gm2} 860 520 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+Mrzbias so Rz follows 1/gm2,
+Rz near 2.3/gm2 so its zero
+faces the large CL} 860 520 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=39.2 L=39.2 MF=1 spiceprefix=X}
 T {sets GBW and the first-stage noise} 880 640 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=Mdrive_n
 W=156
@@ -250,9 +252,9 @@ spiceprefix=X
 T {high vdsat for low noise, output
 CM loop acts here only} 2160 440 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 480 0 1 {name=Mnull_n
-W=398.8
+W=280
 L=0.35
-nf=40
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,8 +266,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {triode, overdrive copied from
-Mrzbias so Rz follows 1/gm2} 1860 520 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 600 0 1 {name=Cmiller_n model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+Mrzbias so Rz follows 1/gm2,
+Rz near 2.3/gm2 so its zero
+faces the large CL} 1860 520 0 0 0.18 0.18 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 600 0 1 {name=Cmiller_n model=cap_mim_m3_1 W=39.2 L=39.2 MF=1 spiceprefix=X}
 T {sets GBW and the first-stage noise} 1840 640 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1340 0 0 {name=Msense_p
 W=1.35
@@ -570,9 +574,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 700 0 0 {name=Cload_p model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 700 0 0 {name=Cload_p model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
 T {output-stage noise falls as 1/CL} 2450 680 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 700 0 0 {name=Cload_n model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 700 0 0 {name=Cload_n model=cap_mim_m3_1 W=45.2 L=45.2 MF=1 spiceprefix=X}
 T {output-stage noise falls as 1/CL} 202 680 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 1160 0 0 {name=Mrzsinksource
 W=11.25
