@@ -26,6 +26,22 @@ COMMON_MODE_RECORD = ["time", "clk", "xp", "xn"]
 GAIN_RECORD = ["frequency", "outr", "outi", "inr", "ini"]
 BOLTZMANN = 1.380649e-23
 NOISE_KEYS = ["onoise_total", "beta", "cs_p", "cs_n", "temperature_c"]
+# Device groups of the noise breakdown, by instance path under the circuit; the first match wins
+NOISE_GROUPS = [
+    ("input_pair", ("xota.xminput",)),
+    ("load", ("xota.xmload",)),
+    ("cascode", ("xota.xmpcasc", "xota.xmncasc")),
+    ("tail", ("xota.xmtail",)),
+    ("drive", ("xota.xmdrive",)),
+    ("source", ("xota.xmsource",)),
+    ("null", ("xota.xmnull", "xota.xmrz")),
+    ("first_stage_cm", ("xota.xmcm", "xota.xmsense")),
+    ("cmfb", ("xcmfb.",)),
+    ("bias", ("xbias.",)),
+    ("switch", ("xcore.", "xota.xmequal", "xota.xmpd")),
+    ("clock", ("xclock.",)),
+]
+NOISE_CLOSURE = 0.01
 VOLTAGE_RUN = ["frequency", "v1r", "v1i", "i1r", "i1i"]
 CURRENT_RUN = ["frequency", "v2r", "v2i", "i2r", "i2i"]
 
@@ -228,6 +244,64 @@ def input_noise(values):
     return math.sqrt(held + sampled), math.sqrt(held), math.sqrt(sampled)
 
 
+def read_contributions(path):
+    """Integrated output noise of the whole run and of each noise source, from ngspice's print."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    total, sources = None, {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or not fields[0].startswith("onoise_total"):
+                continue
+            if len(fields) != 3 or fields[1] != "=":
+                raise MeasureError(f"{path}:{number}: expected a name, = and a number: {line.strip()}")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path}:{number}: not a noise figure: {line.strip()}")
+            if fields[0] == "onoise_total":
+                total = value
+            else:
+                sources[fields[0][len("onoise_total") + 1:]] = value
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no onoise_total")
+    if not sources:
+        raise MeasureError(f"{path}: no noise sources")
+    return total, sources
+
+
+def device_noise(sources):
+    """Keep each device's total: drop an entry that extends another by '.' or '_' (id, 1overf, thermal)."""
+    devices = {}
+    for name, value in sources.items():
+        cuts = [k for k, char in enumerate(name) if char in "._"]
+        if any(name[:cut] in sources for cut in cuts):
+            continue
+        path = name.split(".", 1)[1] if name[:2] in ("m.", "r.") else name
+        if path.startswith("r.") or path.startswith("xdut."):
+            path = path.split(".", 1)[1]
+        devices[path] = value
+    return devices
+
+
+def noise_groups(total, sources, closure=NOISE_CLOSURE):
+    """Output noise of each device group in V rms; the devices must add up to the total in power."""
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
+    groups["other"] = 0.0
+    devices = device_noise(sources)
+    for path, value in devices.items():
+        group = next((name for name, prefixes in NOISE_GROUPS if path.startswith(prefixes)), "other")
+        groups[group] += value ** 2
+    power = sum(groups.values())
+    if abs(power - total ** 2) > closure * total ** 2:
+        raise MeasureError(f"devices add up to {math.sqrt(power) * 1e6:.2f} uV against a total of "
+                           f"{total * 1e6:.2f} uV")
+    return {name: math.sqrt(value) for name, value in groups.items()}
+
+
 def loop_figures(directory):
     frequency, gain = read_loop(os.path.join(directory, "loop_dm"))
     margin, unity = phase_margin(frequency, gain)
@@ -256,6 +330,13 @@ def noise_figures(directory):
     print(f"held_uv = {held * 1e6:.6g}")
     print(f"sampled_uv = {sampled * 1e6:.6g}")
     print(f"vn_uv = {total * 1e6:.6g}")
+
+    # Break the held noise down by device group
+    output, sources = read_contributions(os.path.join(directory, "contributions.txt"))
+    if abs(output - values["onoise_total"]) > 1e-3 * output:
+        raise MeasureError(f"contributions.txt gives {output * 1e6:.3f} uV, noise.txt {values['onoise_total'] * 1e6:.3f} uV")
+    for name, value in sorted(noise_groups(output, sources).items(), key=lambda item: -item[1]):
+        print(f"held_{name}_uv = {value * 1e6:.6g}")
 
 
 def gain_figures(directory):

@@ -152,12 +152,15 @@ alter @vprobe_n[acmag] = 0
 alter @iprobe_fp[acmag] = 0
 alter @iprobe_fn[acmag] = 0
 delete all
-noise v(outp, outn) vin_p dec 20 1k 10g
+noise v(outp, outn) vin_p dec 20 1k 10g 1
 let onoise = onoise_total
 echo "onoise_total $&onoise" > noise.txt
 echo "beta $beta" >> noise.txt
 echo "cs_p $cs_p" >> noise.txt
 echo "cs_n $cs_n" >> noise.txt
 echo "temperature_c $temperature_c" >> noise.txt
+
+* integrated output noise of every device, for the breakdown
+print all > contributions.txt
 .endc
 .end

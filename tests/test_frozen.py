@@ -229,3 +229,83 @@ def test_hold_check_refuses_a_gate_that_is_not_one():
     assert worst == pytest.approx(4e-3, abs=1e-6)
     with pytest.raises(MeasureError):
         frozen.check_holds(os.path.join(CASES, "holds_gate_floating.txt"))
+
+
+CONTRIBUTIONS = """onoise_total = 5.000000e-05
+inoise_total = 3.000000e+02
+onoise_total.m.xdut.xota.xmdrive_p.msky130_fd_pr__nfet_01v8 = 3.000000e-05
+onoise_total.m.xdut.xota.xmdrive_p.msky130_fd_pr__nfet_01v8.id = 2.800000e-05
+onoise_total.m.xdut.xota.xmdrive_p.msky130_fd_pr__nfet_01v8.1overf = 1.077033e-05
+onoise_total.m.xdut.xota.xminput_n.msky130_fd_pr__pfet_01v8 = 4.000000e-05
+onoise_total.m.xdut.xota.xminput_n.msky130_fd_pr__pfet_01v8.id = 4.000000e-05
+onoise_total_r.xdut.xbias.xrcmx.x0.rbody = 0.000000e+00
+onoise_total_r.xdut.xbias.xrcmx.x0.rbody_thermal = 0.000000e+00
+onoise_total_rin_p = 0.000000e+00
+"""
+
+
+def test_noise_groups_known_values(tmp_path):
+    # 30 and 40 uV add to the 50 uV total; the sources of each device are not counted again
+    path = tmp_path / "contributions.txt"
+    path.write_text(CONTRIBUTIONS)
+    total, sources = frozen.read_contributions(str(path))
+    groups = frozen.noise_groups(total, sources)
+    assert total == pytest.approx(50e-6)
+    assert groups["drive"] == pytest.approx(30e-6)
+    assert groups["input_pair"] == pytest.approx(40e-6)
+    assert groups["bias"] == 0 and groups["other"] == 0 and groups["load"] == 0
+
+
+def test_noise_groups_must_add_up(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text(CONTRIBUTIONS.replace("onoise_total = 5.000000e-05", "onoise_total = 1.000000e-04"))
+    total, sources = frozen.read_contributions(str(path))
+    with pytest.raises(MeasureError):
+        frozen.noise_groups(total, sources)
+
+
+def test_unknown_device_goes_to_other(tmp_path):
+    path = tmp_path / "contributions.txt"
+    path.write_text(CONTRIBUTIONS.replace("xdut.xota.xmdrive_p", "xdut.xspare.xmdrive_p"))
+    total, sources = frozen.read_contributions(str(path))
+    groups = frozen.noise_groups(total, sources)
+    assert groups["other"] == pytest.approx(30e-6)
+    assert groups["drive"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "onoise_total.m.xdut.xota.xmdrive_p.msky130_fd_pr__nfet_01v8 = 3e-05\n",
+    "onoise_total = 5e-05\n",
+    "onoise_total = 5e-05\nonoise_total.m.xdut.xota.xmdrive_p = nan\n",
+    "onoise_total = 5e-05\nonoise_total.m.xdut.xota.xmdrive_p 3e-05\n",
+])
+def test_bad_contributions_fail(tmp_path, text):
+    path = tmp_path / "contributions.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        frozen.read_contributions(str(path))
+
+
+def test_missing_contributions_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        frozen.read_contributions(str(tmp_path / "contributions.txt"))
+
+
+NOISE_VALUES = "onoise_total 5e-05\nbeta 0.8\ncs_p 1.2e-12\ncs_n 1.2e-12\ntemperature_c 85\n"
+
+
+def test_noise_figures_print_the_breakdown(tmp_path, capsys):
+    (tmp_path / "noise.txt").write_text(NOISE_VALUES)
+    (tmp_path / "contributions.txt").write_text(CONTRIBUTIONS)
+    frozen.noise_figures(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "held_drive_uv = 30\n" in printed
+    assert "held_input_pair_uv = 40\n" in printed
+
+
+def test_noise_figures_refuse_another_run(tmp_path):
+    (tmp_path / "noise.txt").write_text(NOISE_VALUES.replace("5e-05", "6e-05"))
+    (tmp_path / "contributions.txt").write_text(CONTRIBUTIONS)
+    with pytest.raises(MeasureError):
+        frozen.noise_figures(str(tmp_path))
