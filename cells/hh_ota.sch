@@ -218,7 +218,7 @@ T {triode, overdrive copied from
 Mrzbias so Rz follows 1/gm2,
 Rz near 2.3/gm2 so its zero
 faces the large CL} 860 520 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=39.2 L=39.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=Cmiller_p model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 T {sets GBW and the first-stage noise} 880 640 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=Mdrive_n
 W=156
@@ -269,7 +269,7 @@ T {triode, overdrive copied from
 Mrzbias so Rz follows 1/gm2,
 Rz near 2.3/gm2 so its zero
 faces the large CL} 1860 520 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 600 0 1 {name=Cmiller_n model=cap_mim_m3_1 W=39.2 L=39.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 600 0 1 {name=Cmiller_n model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 T {sets GBW and the first-stage noise} 1840 640 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1340 0 0 {name=Msense_p
 W=1.35
