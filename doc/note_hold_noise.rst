@@ -16,6 +16,8 @@ Msource runs at twice its former current density with L = 0.35 um. Its vdsat ris
 
 The Miller capacitors are 38 x 38 um (2.9 pF instead of 1.5 pF), which halves the first-stage part. The tail carries about 600 uA (Mtail 720 um), so the hold loop still crosses at 100 MHz at tt, 85 C, with 71 degrees of phase margin. Minput, both cascodes, Mload, the load diode and its cascode, Mcmsource and the input-pair copies (Mcmcopy_p, Mcmcopy_n) are scaled with the tail current at their former densities, so every headroom of the first stage is kept. Mload is 1.5 um long, which cuts its flicker noise from 32 to 18 uV.
 
+The output capacitors were later enlarged to 45.2 x 45.2 um and Mnull narrowed to 280 um, which took the noise to 168.7 uV at tt, 85 C (``doc/note_noise_target.rst``).
+
 Results
 -------
 
