@@ -190,7 +190,48 @@ Frozen operating point at ff, -40 C
 
 With attempt 1 the ota bench voided its run at ff_cold: the frozen operating point put OUTP 19 mV away from the end of the transient, over the 10 mV check. Two causes were found. The held voltages were set with ``$&value``, which keeps six digits, and 1 uV between XP and XN moves the frozen output by 20 mV where the gain is 87 dB. The larger part came from the transient itself: at reltol 1e-4 its end point differed from the true steady state by the equivalent of 1.5 uV on the summing nodes. The same transient at reltol 1e-5 gave 5 mV and at 1e-6 gave 1 mV. The decks now alter each held source with the vector itself, and ota.sp runs its transients at reltol 1e-6, which takes 28 s for one polarity at ff_cold instead of 10 s. The design of before gave 3.0 mV with the old deck and 6.5 mV with full precision alone, so it was near the check too.
 
+Other rows
+----------
+
+The other rows that the OTA's load can move were run once on attempt 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - Now
+   * - startup.cycles
+     - tt
+     - 12
+     - 11
+   * - func.err_mv
+     - ff_cold
+     - 1.44 mV
+     - 1.44 mV
+   * - func.hold_end_mv
+     - ff_cold
+     - 0.0048 mV
+     - 0.0032 mV
+   * - func.lead_ns
+     - ff_cold
+     -
+     - 0.244 ns
+   * - stress.vmax_v
+     - ff_cold
+     - 2.04 V
+     - 2.036 V
+   * - stress.phase_swing_v
+     - ff_cold
+     - 2.06 V
+     - 2.062 V
+   * - model.sndr4k_db
+     - ss_hot
+     - 65.43 dB
+     - 66.02 dB
+
 Not run
 -------
 
-sfdr, track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and ss_cold, the model bench at tt, ss_cold and ff_cold, and the crossings other than loop. startup at tt, stress at ff_cold and func at ff_cold were run, with the figures in the commit that adds them to this note if they were ready.
+sfdr, track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and ss_cold, the model bench at tt, ss_cold and ff_cold, and the crossings other than loop.
