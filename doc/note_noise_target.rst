@@ -226,12 +226,32 @@ The other rows that the OTA's load can move were run once on attempt 3.
      - ff_cold
      - 2.06 V
      - 2.062 V
+   * - func.lead_ns
+     - ss_cold
+     - 0.4994 ns
+     - 0.4994 ns
    * - model.sndr4k_db
      - ss_hot
      - 65.43 dB
      - 66.02 dB
+   * - model.sndr_err_db
+     - ss_cold
+     - 0.66 dB
+     - 0.76 dB
+   * - model.sndr_err_db
+     - ff_cold
+     - 0.57 dB
+     - 0.35 dB
+   * - SFDR of the model bench's 64-sample transistor record (the sfdr deck)
+     - ss_hot
+     - 102.6 dBc
+     - 101.5 dBc
+   * - the same
+     - ff_cold
+     - 95.2 dBc (sfdr row)
+     - 95.1 dBc
 
 Not run
 -------
 
-sfdr, track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and ss_cold, the model bench at tt, ss_cold and ff_cold, and the crossings other than loop.
+track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and the crossings other than loop. The sfdr row was not run as such, but its deck's 64-sample record was, inside the model bench at ss_hot, ss_cold and ff_cold.
