@@ -16,10 +16,12 @@ save v(clk) v(outp) v(outn) v(gatep) v(gaten) i(vprobe_p) i(vprobe_n) i(vprobe_f
 tran 0.05n 376n 0 0.25n
 
 * hold the floating nodes where the transient left them
+* Each is altered with the vector itself, because $&value keeps six digits, and 1 uV on
+* a summing node moves the frozen output by 20 mV where the gain is 87 dB (ff, -40 C).
 let last = length(time) - 1
 foreach name xp xn vcmfb gate_p top_p gate_n top_n
   let value = v(node_{$name})[last]
-  alter vhold_{$name} dc = $&value
+  alter vhold_{$name} dc = value
   alter rhold_{$name} 1
 end
 let value = v(node_ap)[last]
@@ -150,12 +152,15 @@ alter @vprobe_n[acmag] = 0
 alter @iprobe_fp[acmag] = 0
 alter @iprobe_fn[acmag] = 0
 delete all
-noise v(outp, outn) vin_p dec 20 1k 10g
+noise v(outp, outn) vin_p dec 20 1k 10g 1
 let onoise = onoise_total
 echo "onoise_total $&onoise" > noise.txt
 echo "beta $beta" >> noise.txt
 echo "cs_p $cs_p" >> noise.txt
 echo "cs_n $cs_n" >> noise.txt
 echo "temperature_c $temperature_c" >> noise.txt
+
+* integrated output noise of every device, for the breakdown
+print all > contributions.txt
 .endc
 .end

@@ -55,10 +55,12 @@ foreach place 0 1 -1
     end
 
     * hold the floating nodes where the transient left them
+    * Each is altered with the vector itself, because $&value keeps six digits, and 1 uV on
+    * a summing node moves the frozen output by 20 mV where the gain is 87 dB (ff, -40 C).
     let last = length(time) - 1
     foreach name xp xn vcmfb gate_p top_p gate_n top_n
       let value = v(node_{$name})[last]
-      alter vhold_{$name} dc = $&value
+      alter vhold_{$name} dc = value
       alter rhold_{$name} 1
     end
     let value = v(node_ap)[last]

@@ -20,7 +20,7 @@ tran 0.05n 376n 0 0.25n
 let last = length(time) - 1
 foreach name xp xn vcmfb gate_p top_p gate_n top_n
   let value = v(node_{$name})[last]
-  alter vhold_{$name} dc = $&value
+  alter vhold_{$name} dc = value
   alter rhold_{$name} 1
 end
 let value = v(node_ap)[last]
