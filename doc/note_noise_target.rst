@@ -235,6 +235,10 @@ The other rows that the OTA's load can move were run once on attempt 3.
      - 65.43 dB
      - 66.02 dB
    * - model.sndr_err_db
+     - tt
+     - 0.17 dB
+     - 0.37 dB
+   * - model.sndr_err_db
      - ss_cold
      - 0.66 dB
      - 0.76 dB
@@ -254,4 +258,4 @@ The other rows that the OTA's load can move were run once on attempt 3.
 Not run
 -------
 
-track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and the crossings other than loop. The sfdr row was not run as such, but its deck's 64-sample record was, inside the model bench at ss_hot, ss_cold and ff_cold.
+track, offset, powerdown and core_ron were not run on attempt 3, and neither were func at ss_hot and the crossings other than loop. The sfdr row was not run as such, but its deck's 64-sample record was, inside the model bench at every corner (97.9 dBc at tt).
