@@ -1,7 +1,9 @@
 Second-stage fault
 ==================
 
-``tests/faults/short_second_stage.patch`` draws the OTA's second stage (Mdrive_p, Mdrive_n, Msource_p, Msource_n) at the minimum channel length of 0.15 um. It is the circuit fault that moves a figure of the model, and row ota_gain catches it.
+``tests/faults/short_second_stage.patch`` draws the OTA's second stage (Mdrive_p, Mdrive_n, Msource_p, Msource_n) at the minimum channel length of 0.15 um. It is the circuit fault that moves a figure of the model, and the ota bench catches it.
+
+Since the first stage was given room over the hold input range (``doc/note_cascode_bias.rst``), the patched circuit reads 69.90 dB at ss_hot on row ota_gain, only 0.1 dB under its limit, and 68.51 dB on row ota_gain_input_range, the lowest gain over the settled hold common mode and 0.1 V either side (``signoff sim signoff/hastyhold.toml ota --corner ss_hot --samples 0`` on a patched copy of commit b22b537, extracted core). The fault entry in ``signoff/hastyhold.toml`` is therefore held to ota_gain_input_range, which the same bench prints, so that the catch does not rest on 0.1 dB. The figures below were read before that change, when row ota_gain caught it at 69.1 dB.
 
 Shortening Mdrive alone was tried first. ``signoff sim signoff/hastyhold.toml ota`` on a patched copy read 74.3 dB at tt and 70.9 dB at ss_hot, so ota_gain would not catch it, because the output resistance of the second stage is set mostly by Msource. Shortening Msource alone read 69.7 dB at ss_hot, and the whole stage 69.1 dB, which fails the 70 dB row. A driver drawn a tenth as wide (W = 15.6 um) was tried too, but then the hold loop loses control at full-scale output and the frozen-hold bench voids its run, so that slip is caught only by a void, not by a measured figure.
 
