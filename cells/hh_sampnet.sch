@@ -31,7 +31,7 @@ T {unit of Cs, 297 fF} 1110 405 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 3 1 {name=Cs_n4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {unit of Cs, 297 fF} 1110 525 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 3 1 {name=Mbottom
-W=72
+W=74.4
 L=0.15
 nf=12
 mult=1
@@ -44,7 +44,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {30 ohm at VCMX, ss 85 C} 720 250 0 0 0.18 0.18 {layer=8}
+T {under 30 ohm at VCMX + 0.1 V, ss 85 C} 720 250 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 720 420 0 1 {name=Mcm_p
 W=2
 L=0.15

@@ -69,7 +69,7 @@ Checks and results
    * - Wiring capacitance (``hh_core.wiring_fF``)
      - 1,232 fF
 
-Row core_input_ron reads the input switches' on-resistance from INP to AP and from INN to AN at 11 input levels from 0.65 to 1.15 V, with the bootstrap charged and 100 uA drawn from the bottom plate 14 ns before the end of a 24 ns track phase (``benches/core_ron.sp``). The bench also prints the flip switches, and the bottom-plate and common-mode switches at VCMX - 0.1 V, VCMX and VCMX + 0.1 V, where VCMX comes from hh_bias at the corner (``doc/note_bottom_plate_switch.rst``). Figures in ohm, extracted core:
+Row core_input_ron reads the input switches' on-resistance from INP to AP and from INN to AN at 11 input levels from 0.65 to 1.15 V, with the bootstrap charged and 100 uA drawn from the bottom plate 14 ns before the end of a 24 ns track phase (``benches/core_ron.sp``). The bench also prints the flip switches, and the bottom-plate and common-mode switches at VCMX - 0.1 V, VCMX and VCMX + 0.1 V, where VCMX comes from hh_bias at the corner (``doc/note_bottom_plate_switch.rst``), and row core_bottom_ron holds the bottom-plate path to 30 ohm. Figures in ohm, extracted core, the bottom-plate column with Mbottom at 74.4 um (``signoff run signoff/hh_core.toml --only spec``):
 
 .. list-table::
    :header-rows: 1
@@ -82,22 +82,22 @@ Row core_input_ron reads the input switches' on-resistance from INP to AP and fr
    * - tt
      - 22.1
      - 22.3
-     - 17.9
+     - 17.3
      - 707
    * - ss_hot
      - 34.6
      - 34.3
-     - 30.5
+     - 29.4
      - 1238
    * - ss_cold
      - 25.1
      - 24.9
-     - 18.0
+     - 17.4
      - 705
    * - ff_cold
      - 11.8
      - 12.0
-     - 9.1
+     - 8.6
      - 408
 
 At ss_hot the schematic reads 33.4 ohm for the input switches and 32.2 ohm for the bottom-plate path (``signoff sim signoff/hh_core.toml core_ron --corner ss_hot --schematic``). The extraction adds wiring capacitance to each switch's gate and top nodes, which lowers the bootstrapped gate drive a little.

@@ -403,7 +403,7 @@ via2 [expr {$col(0) + 3.0}] $bus(VSS)
 
 # Bottom-plate switch on the array's axis, common-mode switches and
 # cancelling capacitors beside it
-set mb [mos Mbottom nfet_01v8 6 12 [expr {$axis - 3.45}] 12.6]
+set mb [mos Mbottom nfet_01v8 6.2 12 [expr {$axis - 3.45}] 12.6]
 set xl [dict get $mb xl]
 set xr [dict get $mb xr]
 set xp_y [strap $mb even [expr {$xl - 0.8}]]
