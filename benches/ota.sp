@@ -14,9 +14,11 @@ save v(clk) v(otap) v(otan) v(node_xp) v(node_xn) v(node_vcmfb) v(node_gate_p) v
 * hold common mode where it settles, then 0.1 V below and above it
 * In hold the summing nodes sit at VCMX + beta (VOCM - VINcm), so the input common mode is moved
 * by 0.1 V / 0.83, the differential beta, as a driver with an offset common mode would move it.
-* The common-mode factor is a little higher (the tail follows the summing nodes), so they move
-* 0.10 to 0.11 V. The reader voids a run whose shift misses 0.1 V by more than 10 mV, and no
-* bench source touches the summing nodes.
+* The common-mode factor differs a little (the tail follows the summing nodes, and the output
+* common mode follows the input one where the second stage is weak), so a shifted hold that
+* misses 0.1 V by more than 5 mV is run once more with the input shift scaled by the miss. The
+* reader voids a run whose shift misses 0.1 V by more than 10 mV, and no bench source touches
+* the summing nodes.
 foreach place 0 1 -1
   if $place gt 0
     set where = low
@@ -26,9 +28,9 @@ foreach place 0 1 -1
 
   * hold +0.5 V, then -0.5 V, differential at the output
   foreach half 0.25 -0.25
-    reset
     let offset = $place
-    let common = 0.9 + offset * 0.1 / 0.83
+    let move = offset * 0.1 / 0.83
+    set move = $&move
     let level = $half
     if level gt 0
       set polarity = pos
@@ -40,18 +42,47 @@ foreach place 0 1 -1
     else
       set tag = {$where}_{$polarity}
     end
-    let high = common + level
-    let low = common - level
-    alter vin_p dc = $&high
-    alter vin_n dc = $&low
 
-    * run the shifted holds 300 ns longer
-    * At ff, -40 C with the common mode 0.1 V up, the summing nodes still crept by 1 uV over the
-    * last 50 ns of a 100 ns hold, which put the frozen output 15 mV from the transient.
-    if offset eq 0
-      tran 0.05n 376n 0 0.25n
-    else
-      tran 0.05n 676n 0 0.25n
+    repeat 2
+      reset
+      let common = 0.9 + $move
+      let high = common + $half
+      let low = common - $half
+      alter vin_p dc = $&high
+      alter vin_n dc = $&low
+
+      * run the shifted holds 300 ns longer
+      * At ff, -40 C with the common mode 0.1 V up, the summing nodes still crept by 1 uV over the
+      * last 50 ns of a 100 ns hold, which put the frozen output 15 mV from the transient.
+      if $place eq 0
+        tran 0.05n 376n 0 0.25n
+      else
+        tran 0.05n 676n 0 0.25n
+      end
+
+      * keep the settled common mode, or check the shift against it
+      let last = length(time) - 1
+      let reached = (v(node_xp)[last] + v(node_xn)[last]) / 2
+      if $place eq 0
+        if $half gt 0
+          set settled_pos = $&reached
+        else
+          set settled_neg = $&reached
+        end
+        break
+      end
+      if $half gt 0
+        let shift = reached - $settled_pos
+      else
+        let shift = reached - $settled_neg
+      end
+      let wanted = -0.1 * $place
+      if abs(shift - wanted) le 0.005
+        break
+      end
+      let move = $move * wanted / shift
+      echo "ota: {$tag} hold moved $&shift V, input shift now $&move V"
+      set move = $&move
     end
 
     * hold the floating nodes where the transient left them

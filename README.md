@@ -62,13 +62,13 @@ The model's agreement with the transistors' 64-sample SNDR, corner by corner:
 
 The drawn core passes DRC in KLayout and Magic and LVS, and `signoff run signoff/hh_core.toml` ends in SIGNOFF PASS. Its area is 20,592 um2 (221.2 x 93.1 um). A picture of it, drawn from the GDS by `make layout-png`, is in `doc/hh_core_layout.png`.
 
-The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of that frozen hold and Cs as four kit units a side at each corner. pm_cm is the worse of the first-stage and output common-mode loops. Three faults are planted in copies of the design: a shorted nulling resistor fails pm_hold, a second stage drawn at the minimum length fails ota_gain (and lowers the model's gain, `doc/note_second_stage_fault.rst`), and one Cs unit strapped to the other side fails LVS. The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst`.
+The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of that frozen hold and Cs as four kit units a side at each corner. pm_cm is the worse of the first-stage and output common-mode loops. Three faults are planted in copies of the design: a shorted nulling resistor fails pm_hold, a second stage drawn at the minimum length fails ota_gain_input_range (and lowers the model's gain, `doc/note_second_stage_fault.rst`), and one Cs unit strapped to the other side fails LVS. The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst`.
 
 The datasheet, `doc/datasheet.md`, carries the full results table with margins, the budget line that each figure traces back to, and plots of the main curves.
 
 ## Model
 
-The behavioural model in `model/` computes the held output of every sample from the finite gain over the output swing, slewing and two-pole settling in the hold window, the input switches' on-resistance with Cs, the summing-node steps at the sampling instant, the output common mode and the part of it that the drawn core's asymmetry turns into a differential error, and kT/C and OTA noise. The model bench (`python3 -m model.bench`, bench `model` in `signoff/hastyhold.toml`) takes every parameter from block runs at the same corner: the core alone (switch resistance and injection), the circuit frozen in hold (OTA transfer, loop gain, slew, noise) and a sequence of held DC levels (common mode and phase timing). It then runs the sfdr deck's 64-sample transistor record and the model on the same input. With its noise off the model is held to the transistors' SNDR within 2 dB (row model_agreement). With noise on it gives the SNDR of a 4096-sample record (stretch row sndr_model). `doc/note_model.rst` lists each effect with its equation and block, and `doc/note_model_agreement.rst` records how the two were brought together.
+The behavioural model in `model/` computes the held output of every sample from the finite gain over the output swing, slewing and two-pole settling in the hold window, the input switches' on-resistance with Cs, the summing-node steps at the sampling instant, the static third-order error that the held DC levels show beyond the OTA transfer, the output common mode and the part of it that the drawn core's asymmetry turns into a differential error, and kT/C and OTA noise. The model bench (`python3 -m model.bench`, bench `model` in `signoff/hastyhold.toml`) takes every parameter from block runs at the same corner: the core alone (switch resistance and injection), the circuit frozen in hold (OTA transfer, loop gain, slew, noise) and a sequence of held DC levels (common mode, static third-order error and phase timing). It then runs the sfdr deck's 64-sample transistor record and the model on the same input. With its noise off the model is held to the transistors' SNDR within 2 dB (row model_agreement). With noise on it gives the SNDR of a 4096-sample record (stretch row sndr_model). `doc/note_model.rst` lists each effect with its equation and block, and `doc/note_model_agreement.rst` records how the two were brought together.
 
 ## Pins
 
