@@ -1,6 +1,7 @@
 # hastyhold build
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
