@@ -15,10 +15,10 @@ save v(clk) v(otap) v(otan) v(node_xp) v(node_xn) v(node_vcmfb) v(node_gate_p) v
 * In hold the summing nodes sit at VCMX + beta (VOCM - VINcm), so the input common mode is moved
 * by 0.1 V / 0.83, the differential beta, as a driver with an offset common mode would move it.
 * The common-mode factor differs a little (the tail follows the summing nodes, and the output
-* common mode follows the input one where the second stage is weak), so a shifted hold that
-* misses 0.1 V by more than 5 mV is run once more with the input shift scaled by the miss. The
-* reader voids a run whose shift misses 0.1 V by more than 10 mV, and no bench source touches
-* the summing nodes.
+* common mode follows the input one where the second stage is weak). The reader voids a run
+* whose shift misses 0.1 V by more than 10 mV, so a hold that misses it by more than 8 mV is
+* run once more with the input shift scaled by the miss. No bench source touches the summing
+* nodes.
 foreach place 0 1 -1
   if $place gt 0
     set where = low
@@ -77,7 +77,7 @@ foreach place 0 1 -1
         let shift = reached - $settled_neg
       end
       let wanted = -0.1 * $place
-      if abs(shift - wanted) le 0.005
+      if abs(shift - wanted) le 0.008
         break
       end
       let move = $move * wanted / shift
