@@ -990,11 +990,11 @@ def build_figures(plt, build, rows, scratch, budget):
                budget, noise["max"])
     figures.append(dict(title="Noise", file="noise.png", configuration="hastyhold", bench="noise",
                         where="every corner at 85 C", source=noise["source"],
-                        text="The noise run writes the frozen hold's total output noise, beta and Cs, and no "
-                             "contribution of each device, so each corner is split into its held part (.noise "
-                             "of the frozen hold, every device together) and the sampled kT/C. The last group "
-                             "is the sizing's budget, whose held bar is its four OTA and switch terms in "
-                             "quadrature."))
+                        text="Each corner is split into its held part (.noise of the frozen hold, every "
+                             "device together) and the sampled kT/C. The bench also prints the held noise of "
+                             "each device group (held_GROUP_uv), which doc/note_noise_target.rst tables. The "
+                             "last group is the sizing's budget, whose held bar is its four OTA and switch "
+                             "terms in quadrature."))
 
     # model SNDR against amplitude at the worst sndr_model corner
     sndr = by_name["sndr_model"]

@@ -21,48 +21,53 @@ CLK high is track and CLK low is hold. In track the bootstrapped input switches 
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 038d2f4 on the 8-core development machine, which ran `signoff run` on both configurations. Both ended in SIGNOFF PASS. In the whole-circuit rows the core (the four bootstrapped switches and the sampling network) is the C-only extraction of its layout, and the clock generator, bias, OTA and CMFB are their schematics with junction areas and estimated wire loads. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. Rows marked "project" are the project's own; every other limit is the specification's. The model rows compare the model with the same extracted-core circuit.
+Every figure below comes from one `.ci/run` in a clean clone of commit d254911 on the 8-core development machine, which ran `signoff run` on both configurations. Both ended in SIGNOFF PASS. In the whole-circuit rows the core (the four bootstrapped switches and the sampling network) is the C-only extraction of its layout, and the clock generator, bias, OTA and CMFB are their schematics with junction areas and estimated wire loads. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. Rows marked "project" are the project's own; every other limit is the specification's. The model rows compare the model with the same extracted-core circuit.
 
 | Row | Figure | Limit | tt | Worst corner |
 |---|---|---|---|---|
-| function_tt, function | func.err_mv | at most 5.0 mV | 1.06 mV | 1.44 mV at ff_cold |
-| power | func.pwr_mw | at most 9.5 mW | 6.21 mW | tt only |
-| settle | settle.err_mv | at most 0.49 mV | 0.0021 mV | 0.0055 mV at ff_cold |
-| track | track.dev_db | at most 1.0 dB | 0.14 dB | 0.24 dB at ss_hot |
-| sfdr | sfdr.sfdr_dbc | at least 60 dBc | 98.0 dBc | 95.2 dBc at ff_cold |
-| sfdr_mismatch | sfdr.sfdr_dbc | at least 60 dBc | 96.8 dBc, worst of 5 samples | tt only |
-| ota_gain | ota.a0_db | at least 70 dB | 82.2 dB | 75.6 dB at ss_hot |
-| pm_hold | loop.pm_dm_deg | at least 60 deg | 70.8 deg | 70.8 deg at tt |
-| pm_cm | loop.pm_cm_deg | at least 60 deg | 101.6 deg | 97.2 deg at ss_cold |
-| noise (at 85 C) | noise.vn_uv | at most 200 uV | 180.2 uV | 193.2 uV at ff_cold |
-| startup | startup.cycles | at most 20 cycles | 12 | 12 at tt |
-| model_agreement | model.sndr_err_db | at most 2.0 dB | 0.17 dB | 1.89 dB at ss_hot |
-| sndr_model (stretch) | model.sndr4k_db | at least 59 dB | 65.7 dB | 65.4 dB at ss_hot |
-| offset_sigma (stretch) | offset.vos_mv | at most 3.0 mV | 1.51 mV, sigma of 20 samples | tt only |
-| hold_end (project) | func.hold_end_mv | at most 0.1 mV | 0.00006 mV | 0.0048 mV at ff_cold |
+| function_tt, function | func.err_mv | at most 5.0 mV | 1.07 mV | 1.46 mV at ff_cold |
+| power | func.pwr_mw | at most 9.5 mW | 6.19 mW | tt only |
+| settle | settle.err_mv | at most 0.49 mV | 0.0034 mV | 0.0059 mV at ff_cold |
+| track | track.dev_db | at most 1.0 dB | 0.14 dB | 0.23 dB at ss_hot |
+| sfdr | sfdr.sfdr_dbc | at least 60 dBc | 97.9 dBc | 95.1 dBc at ff_cold |
+| sfdr_mismatch | sfdr.sfdr_dbc | at least 60 dBc | 95.8 dBc, worst of 5 samples | tt only |
+| ota_gain | ota.a0_db | at least 70 dB | 82.0 dB | 77.4 dB at ss_hot |
+| pm_hold | loop.pm_dm_deg | at least 60 deg | 70.4 deg | 69.6 deg at ss_hot |
+| pm_cm | loop.pm_cm_deg | at least 60 deg | 99.2 deg | 95.8 deg at ff_cold |
+| noise (at 85 C) | noise.vn_uv | at most 200 uV | 167.9 uV | 179.8 uV at ff_cold |
+| startup | startup.cycles | at most 20 cycles | 11 | 12 at ss_hot and ss_cold |
+| model_agreement | model.sndr_err_db | at most 2.0 dB | 0.39 dB | 1.68 dB at ss_hot |
+| sndr_model (stretch) | model.sndr4k_db | at least 59 dB | 66.3 dB | 66.1 dB at ss_hot |
+| offset_sigma (stretch) | offset.vos_mv | at most 3.0 mV | 1.84 mV, sigma of 20 samples | tt only |
+| hold_end (project) | func.hold_end_mv | at most 0.1 mV | 0.00007 mV | 0.0031 mV at ff_cold |
 | ph2_after_clock (project) | func.ph2_late_ns | at least 0.5 ns | 0.90 ns | 0.65 ns at ff_cold |
 | nonoverlap_rise (project) | func.gap_rise_ns | 0.3 to 1.0 ns | 0.48 ns | 0.35 ns at ff_cold |
 | nonoverlap_fall (project) | func.gap_fall_ns | 0.3 to 1.0 ns | 0.62 ns | 0.88 ns at ss_hot |
-| ph1e_lead (project) | func.lead_ns | 0.2 to 0.5 ns | 0.34 ns | 0.499 ns at ss_cold |
-| powerdown_current (project) | powerdown.pd_ua | at most 10 uA | 1.65 uA | 1.75 uA at ff_cold |
-| ota_gain_fast_hot_low_supply (project) | ota.a0_db | at least 70 dB | | 73.6 dB at ff, 85 C, 1.62 V |
+| ph1e_lead (project) | func.lead_ns | 0.2 to 0.5 ns | 0.34 ns | 0.498 ns at ss_cold |
+| powerdown_current (project) | powerdown.pd_ua | at most 10 uA | 1.64 uA | 1.75 uA at ff_cold |
+| ota_gain_fast_hot_low_supply (project) | ota.a0_db | at least 70 dB | | 74.8 dB at ff, 85 C, 1.62 V |
+| ota_gain_input_range (project) | ota.a0_range_db | at least 70 dB | 81.3 dB | 73.5 dB at ss_hot |
+| ota_gain_input_range_fast_hot_low_supply (project) | ota.a0_range_db | at least 70 dB | | 72.9 dB at ff, 85 C, 1.62 V |
 | bootstrap_stress (project) | stress.vmax_v | at most 2.08 V | 1.85 V | 2.04 V at ff_cold |
-| phase_swing (project) | stress.phase_swing_v | at most 2.08 V | 1.86 V | 2.06 V at ff_cold |
+| phase_swing (project) | stress.phase_swing_v | at most 2.08 V | 1.85 V | 2.06 V at ff_cold |
 | bootstrap_junction (project) | stress.junction_fwd_v | at most 0.5 V | 0.40 V | 0.46 V at ff_cold |
 | core_input_ron (project, `signoff/hh_core.toml`, extracted core alone) | core_ron.ron_input_max | at most 40 ohm | 22.1 ohm | 34.6 ohm at ss_hot |
+| core_bottom_ron (project, `signoff/hh_core.toml`, extracted core alone) | core_ron.ron_bottom_max | at most 30 ohm | 17.3 ohm | 29.4 ohm at ss_hot |
+
+ota_gain_input_range is the lowest gain of the OTA in the hold loop at full-scale output with the hold common mode where it settles and 0.1 V either side, reached by moving the input common mode. core_bottom_ron reads the bottom-plate switch over the corner's VCMX and 0.1 V either side.
 
 The model's agreement with the transistors' 64-sample SNDR, corner by corner:
 
 | Corner | Transistors | Model, noise off | Difference | Model with noise, 4096 samples |
 |---|---|---|---|---|
-| tt | 97.68 dB | 97.85 dB | 0.17 dB | 65.68 dB |
-| ss_hot | 101.21 dB | 103.10 dB | 1.89 dB | 65.43 dB |
-| ss_cold | 100.50 dB | 99.84 dB | 0.66 dB | 67.31 dB |
-| ff_cold | 95.02 dB | 95.59 dB | 0.57 dB | 66.23 dB |
+| tt | 97.54 dB | 97.93 dB | 0.39 dB | 66.25 dB |
+| ss_hot | 100.18 dB | 101.85 dB | 1.68 dB | 66.06 dB |
+| ss_cold | 99.90 dB | 100.86 dB | 0.96 dB | 67.84 dB |
+| ff_cold | 94.96 dB | 95.51 dB | 0.55 dB | 66.75 dB |
 
 The drawn core passes DRC in KLayout and Magic and LVS, and `signoff run signoff/hh_core.toml` ends in SIGNOFF PASS. Its area is 20,592 um2 (221.2 x 93.1 um). A picture of it, drawn from the GDS by `make layout-png`, is in `doc/hh_core_layout.png`.
 
-The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of that frozen hold and Cs as four kit units a side at each corner. pm_cm is the worse of the first-stage and output common-mode loops. Three faults are planted in copies of the design: a shorted nulling resistor fails pm_hold, a second stage drawn at the minimum length fails ota_gain_input_range (and lowers the model's gain, `doc/note_second_stage_fault.rst`), and one Cs unit strapped to the other side fails LVS. The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst`.
+The noise row is an estimate: ngspice has no periodic noise analysis, so the bench adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of that frozen hold and Cs as four kit units a side at each corner. It also prints the held noise of each device group (`held_GROUP_uv`), and `doc/note_noise_target.rst` gives the breakdown against the plan's 160 uV target, which is not met. pm_cm is the worse of the first-stage and output common-mode loops. Three faults are planted in copies of the design: a shorted nulling resistor fails pm_hold, a second stage drawn at the minimum length fails ota_gain_input_range (and lowers the model's gain, `doc/note_second_stage_fault.rst`), and one Cs unit strapped to the other side fails LVS. The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst`.
 
 The datasheet, `doc/datasheet.md`, carries the full results table with margins, the budget line that each figure traces back to, and plots of the main curves.
 
@@ -112,7 +117,7 @@ The second builds everything (netlists, device tables, sizing) and passes the te
 make test
 ```
 
-`make signoff` runs the whole sign-off. It takes about 40 minutes on 8 cores (41.6 minutes for the whole `.ci/run` of commit 038d2f4, `doc/runtimes.rst`), and about four times as long on 2 cores. Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
+`make signoff` runs the whole sign-off. It takes about 20 minutes on 8 cores (21.3 minutes for the whole `.ci/run` of commit d254911, `doc/runtimes.rst`), and about 70 minutes on 2 cores. Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
 
 ## Layout of the tree
 

@@ -4,7 +4,7 @@
 
 hastyhold is a fully differential flip-around track-and-hold for the front of a 10-bit 20 MS/s pipeline ADC on SKY130 (1.8 V devices). It samples the input with bootstrapped NMOS switches and bottom-plate sampling on 1.19 pF a side, and holds the sample across a two-stage Miller OTA with switched-capacitor common-mode feedback. CLK high is track and CLK low is hold, and the held output is valid from the end of settling until 0.5 ns after the next CLK rise.
 
-Every figure on this page comes from one sign-off run of commit 038d2f4 (clean tree): `signoff run signoff/hh_core.toml` (verdict PASS) and `signoff run signoff/hastyhold.toml` (verdict PASS).
+Every figure on this page comes from one sign-off run of commit d254911 (clean tree): `signoff run signoff/hh_core.toml` (verdict PASS) and `signoff run signoff/hastyhold.toml` (verdict PASS).
 
 ## Pins
 
@@ -48,32 +48,35 @@ Whole-circuit rows (`signoff/hastyhold.toml`) ran on the C-only extraction of `h
 
 | Row | Figure | Limit | Typical | Worst | Worst corner | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | Held differential output against a DC input, worst of 8 levels, typical | at most 5 mV | 1.061 mV | 1.061 mV | tt | +3.94 mV | extracted core, schematic blocks |
-| function | Held differential output against a DC input, worst of 8 levels | at most 5 mV | 1.061 mV | 1.441 mV | ff_cold | +3.56 mV | extracted core, schematic blocks |
-| settle | Hold settling error for a full-scale step, against a hold four times as long | at most 0.49 mV | 0.002064 mV | 0.005469 mV | ff_cold | +0.485 mV | extracted core, schematic blocks |
-| track | Held amplitude at 249.375 MHz against 1.875 MHz, 0.9 Vpp, 32 coherent samples | at most 1 dB | 0.1398 dB | 0.2353 dB | ss_hot | +0.765 dB | extracted core, schematic blocks |
-| sfdr | SFDR, 0.9 Vpp at 9.0625 MHz, 64 coherent samples | at least 60 dBc | 97.98 dBc | 95.17 dBc | ff_cold | +35.2 dBc | extracted core, schematic blocks |
-| sfdr_mismatch | SFDR under mismatch, 0.9 Vpp at 9.0625 MHz, 64 coherent samples | at least 60 dBc | 98.26 dBc (mean of 5 samples) | 96.84 dBc | tt sample 2 | +36.8 dBc | extracted core, schematic blocks |
-| ota_gain | OTA open-loop DC gain | at least 70 dB | 82.22 dB | 75.57 dB | ss_hot | +5.57 dB | extracted core, schematic blocks |
-| pm_hold | Phase margin of the hold loop with the real load | at least 60 deg | 70.78 deg | 70.78 deg | tt | +10.8 deg | extracted core, schematic blocks |
-| pm_cm | Phase margin of the worst common-mode loop with the real load | at least 60 deg | 101.6 deg | 97.23 deg | ss_cold | +37.2 deg | extracted core, schematic blocks |
-| noise | Differential input-referred noise, rms, estimate from .noise plus kT/C | at most 200 uV | 180.2 uV (85 C) | 193.2 uV | ff_cold, 85 C | +6.8 uV | extracted core, schematic blocks |
-| power | Supply power | at most 9.5 mW | 6.207 mW | 6.207 mW | tt | +3.29 mW | extracted core, schematic blocks |
-| startup | Clock cycles from PD falling until every held value stays within 1 LSB | at most 20 cycles | 12 cycles | 12 cycles | tt | +8 cycles | extracted core, schematic blocks |
-| model_agreement | Model with noise off against the transistors' 64-sample SNDR, absolute difference | at most 2 dB | 0.1678 dB | 1.894 dB | ss_hot | +0.106 dB | model |
-| sndr_model (stretch) | SNDR from the model with noise, 4096 samples | at least 59 dB | 65.68 dB | 65.43 dB | ss_hot | +6.43 dB | model |
-| offset_sigma (stretch) | Untrimmed offset, sigma over mismatch samples | at most 3 mV | 1.508 mV | 1.508 mV | tt, sigma of 20 samples | +1.49 mV | extracted core, schematic blocks |
-| hold_end | Change of the held differential output from the CLK rise to 0.5 ns after it, worst of the func samples | at most 0.1 mV | 0.00006084 mV | 0.00476 mV | ff_cold | +0.0952 mV | extracted core, schematic blocks |
+| function_tt | Held differential output against a DC input, worst of 8 levels, typical | at most 5 mV | 1.073 mV | 1.073 mV | tt | +3.93 mV | extracted core, schematic blocks |
+| function | Held differential output against a DC input, worst of 8 levels | at most 5 mV | 1.073 mV | 1.457 mV | ff_cold | +3.54 mV | extracted core, schematic blocks |
+| settle | Hold settling error for a full-scale step, against a hold four times as long | at most 0.49 mV | 0.003408 mV | 0.005914 mV | ff_cold | +0.484 mV | extracted core, schematic blocks |
+| track | Held amplitude at 249.375 MHz against 1.875 MHz, 0.9 Vpp, 32 coherent samples | at most 1 dB | 0.1376 dB | 0.2306 dB | ss_hot | +0.769 dB | extracted core, schematic blocks |
+| sfdr | SFDR, 0.9 Vpp at 9.0625 MHz, 64 coherent samples | at least 60 dBc | 97.88 dBc | 95.1 dBc | ff_cold | +35.1 dBc | extracted core, schematic blocks |
+| sfdr_mismatch | SFDR under mismatch, 0.9 Vpp at 9.0625 MHz, 64 coherent samples | at least 60 dBc | 98.81 dBc (mean of 5 samples) | 95.76 dBc | tt sample 2 | +35.8 dBc | extracted core, schematic blocks |
+| ota_gain | OTA open-loop DC gain | at least 70 dB | 82.03 dB | 77.37 dB | ss_hot | +7.37 dB | extracted core, schematic blocks |
+| pm_hold | Phase margin of the hold loop with the real load | at least 60 deg | 70.37 deg | 69.58 deg | ss_hot | +9.58 deg | extracted core, schematic blocks |
+| pm_cm | Phase margin of the worst common-mode loop with the real load | at least 60 deg | 99.2 deg | 95.82 deg | ff_cold | +35.8 deg | extracted core, schematic blocks |
+| noise | Differential input-referred noise, rms, estimate from .noise plus kT/C | at most 200 uV | 167.9 uV (85 C) | 179.8 uV | ff_cold, 85 C | +20.2 uV | extracted core, schematic blocks |
+| power | Supply power | at most 9.5 mW | 6.191 mW | 6.191 mW | tt | +3.31 mW | extracted core, schematic blocks |
+| startup | Clock cycles from PD falling until every held value stays within 1 LSB | at most 20 cycles | 11 cycles | 12 cycles | ss_hot | +8 cycles | extracted core, schematic blocks |
+| model_agreement | Model with noise off against the transistors' 64-sample SNDR, absolute difference | at most 2 dB | 0.3947 dB | 1.677 dB | ss_hot | +0.323 dB | model |
+| sndr_model (stretch) | SNDR from the model with noise, 4096 samples | at least 59 dB | 66.25 dB | 66.06 dB | ss_hot | +7.06 dB | model |
+| offset_sigma (stretch) | Untrimmed offset, sigma over mismatch samples | at most 3 mV | 1.838 mV | 1.838 mV | tt, sigma of 20 samples | +1.16 mV | extracted core, schematic blocks |
+| hold_end | Change of the held differential output from the CLK rise to 0.5 ns after it, worst of the func samples | at most 0.1 mV | 0.00007144 mV | 0.00314 mV | ff_cold | +0.0969 mV | extracted core, schematic blocks |
 | ph2_after_clock | PH2 falls this long after the CLK rise, so the flip switches hold until the next stage has sampled | at least 0.5 ns | 0.9046 ns | 0.653 ns | ff_cold | +0.153 ns | extracted core, schematic blocks |
-| nonoverlap_rise | Non-overlap from the PH2 fall to the PH1 or PH1E rise, inside the phase plan's window | 0.3 to 1 ns | 0.4827 ns | 0.3532 ns | ff_cold | +0.0532 ns | extracted core, schematic blocks |
-| nonoverlap_fall | Non-overlap from the PH1 fall to the PH2 rise, inside the phase plan's window | 0.3 to 1 ns | 0.6163 ns | 0.8792 ns | ss_hot | +0.121 ns | extracted core, schematic blocks |
-| ph1e_lead | PH1E falls this long before PH1, so the bottom plate opens first, and no longer, so the sampling instant stays inside the phase plan's window | 0.2 to 0.5 ns | 0.3367 ns | 0.4994 ns | ss_cold | +0.00064 ns | extracted core, schematic blocks |
-| powerdown_current | Supply current with PD high, entered from a running state, clock still running | at most 10 uA | 1.654 uA | 1.75 uA | ff_cold | +8.25 uA | extracted core, schematic blocks |
-| ota_gain_fast_hot_low_supply | OTA gain in the hold loop at full-scale output at the fast, hot, low-supply crossing | at least 70 dB | no tt run | 73.55 dB | ff_cold, 85 C, 1.62 V | +3.55 dB | extracted core, schematic blocks |
-| bootstrap_stress | Largest gate-source, gate-drain, drain-source or off-state gate-bulk voltage of any bootstrapped-switch device over a full-scale run | at most 2.08 V | 1.853 V | 2.036 V | ff_cold | +0.0443 V | extracted core, schematic blocks |
-| phase_swing | Largest swing of a phase line (PH1, PH1B, PH1E, PH1EB, PH2, PH2B) from the opposite rail, across the clock drivers and every gate that a phase drives | at most 2.08 V | 1.857 V | 2.059 V | ff_cold | +0.021 V | extracted core, schematic blocks |
-| bootstrap_junction | Largest forward bias of a bootstrapped-switch junction over a full-scale run, held under the diode's turn-on so that no junction current discharges the bootstrap capacitor | at most 0.5 V | 0.3991 V | 0.4645 V | ff_cold | +0.0355 V | extracted core, schematic blocks |
+| nonoverlap_rise | Non-overlap from the PH2 fall to the PH1 or PH1E rise, inside the phase plan's window | 0.3 to 1 ns | 0.4832 ns | 0.3541 ns | ff_cold | +0.0541 ns | extracted core, schematic blocks |
+| nonoverlap_fall | Non-overlap from the PH1 fall to the PH2 rise, inside the phase plan's window | 0.3 to 1 ns | 0.6163 ns | 0.8791 ns | ss_hot | +0.121 ns | extracted core, schematic blocks |
+| ph1e_lead | PH1E falls this long before PH1, so the bottom plate opens first, and no longer, so the sampling instant stays inside the phase plan's window | 0.2 to 0.5 ns | 0.3351 ns | 0.4983 ns | ss_cold | +0.00174 ns | extracted core, schematic blocks |
+| powerdown_current | Supply current with PD high, entered from a running state, clock still running | at most 10 uA | 1.644 uA | 1.749 uA | ff_cold | +8.25 uA | extracted core, schematic blocks |
+| ota_gain_fast_hot_low_supply | OTA gain in the hold loop at full-scale output at the fast, hot, low-supply crossing | at least 70 dB | no tt run | 74.8 dB | ff_cold, 85 C, 1.62 V | +4.8 dB | extracted core, schematic blocks |
+| ota_gain_input_range | Lowest OTA gain in the hold loop at full-scale output of either polarity, with the hold common mode where it settles and moved 0.1 V below and above it through the input common mode | at least 70 dB | 81.26 dB | 73.5 dB | ss_hot | +3.5 dB | extracted core, schematic blocks |
+| ota_gain_input_range_fast_hot_low_supply | OTA gain over the hold input range at the fast, hot, low-supply crossing | at least 70 dB | no tt run | 72.89 dB | ff_cold, 85 C, 1.62 V | +2.89 dB | extracted core, schematic blocks |
+| bootstrap_stress | Largest gate-source, gate-drain, drain-source or off-state gate-bulk voltage of any bootstrapped-switch device over a full-scale run | at most 2.08 V | 1.852 V | 2.035 V | ff_cold | +0.0451 V | extracted core, schematic blocks |
+| phase_swing | Largest swing of a phase line (PH1, PH1B, PH1E, PH1EB, PH2, PH2B) from the opposite rail, across the clock drivers and every gate that a phase drives | at most 2.08 V | 1.853 V | 2.055 V | ff_cold | +0.0253 V | extracted core, schematic blocks |
+| bootstrap_junction | Largest forward bias of a bootstrapped-switch junction over a full-scale run, held under the diode's turn-on so that no junction current discharges the bootstrap capacitor | at most 0.5 V | 0.3993 V | 0.4647 V | ff_cold | +0.0353 V | extracted core, schematic blocks |
 | core_input_ron | Input switch on-resistance from INP to AP over 0.65 to 1.15 V, extracted core | at most 40 ohm | 22.13 ohm | 34.56 ohm | ss_hot | +5.44 ohm | extracted core |
+| core_bottom_ron | Bottom-plate switch on-resistance from XP to XN over the corner's VCMX +/- 0.1 V, extracted core | at most 30 ohm | 17.25 ohm | 29.45 ohm | ss_hot | +0.552 ohm | extracted core |
 
 The noise row is an estimate at 85 C, because ngspice has no periodic noise analysis. It adds the .noise output of the circuit frozen in hold to the sampled 2kT/(beta Cs), with beta from an AC run of the same frozen hold.
 
@@ -83,19 +86,22 @@ Each line below traces a signed-off figure to the sizing tool (`make size`, `dsr
 
 | Row | Budget line | Budget | Measured | Ratio |
 |---|---|---|---|---|
-| core_input_ron | switch resistance at alpha = 0.1, eq. (7), r_us = alpha tau_u / (2 Cs) | 50.7 ohm | 34.56 ohm at ss_hot | 0.682 |
+| core_input_ron | switch resistance at alpha = 0.1, eq. (7), r_us = alpha tau_u / (2 Cs) | 50.5 ohm | 34.56 ohm at ss_hot | 0.684 |
 | core_input_ron | Mswitch sized for 27.3 ohm at the slow corner (W 48.08 um, L 0.15 um) | 27.3 ohm | 34.56 ohm at ss_hot | 1.27 |
-| ota_gain | A0,min = 2^(N+1)/beta, eq. (13) | 67.85 dB | 75.57 dB at ss_hot | 2.43 |
-| ota_gain_fast_hot_low_supply | A0,min = 2^(N+1)/beta, eq. (13) | 67.85 dB | 73.55 dB at ff_cold, 85 C, 1.62 V | 1.93 |
-| noise | five thermal terms in quadrature at 85 C | 167.2 uV | 193.2 uV at ff_cold, 85 C | 1.16 |
-| noise | sampled charge 2kT/(beta Cs) | 100.1 uV | 111 uV (beta 0.776) | 1.11 |
-| noise | OTA, nulling resistor, switches and references in quadrature | 133.9 uV | 158.1 uV held (.noise) | 1.18 |
-| noise | noise bound S_op,max = chi tau_u/3 (LSB/G)^2, eq. (18) | 27.7 nV/rtHz | 2.6 nV/rtHz, eq. (19) of the sized pair, not simulated | 0.0939 |
-| pm_hold | gm,min, eq. (20) | 25.1 uS | 2642 uS, 2 pi f_u Cc / beta at tt | 105. |
-| pm_hold | beta x GBW, typical | 131.8 MHz | 114.2 MHz unity-gain frequency at tt | 0.866 |
-| pm_hold | two-pole phase margin estimate | 70.7 deg | 70.78 deg at tt | 1.00 |
-| settle | slewing and two-pole settling to 0.49 mV at the slow corner | 14.34 ns | 13.43 ns to 0.49 mV at ss_hot | 0.936 |
-| power | OTA supply power at 1.8 V | 5.09 mW | 6.207 mW, whole circuit at tt | 1.22 |
+| core_bottom_ron | Mbottom sized for 27.6 ohm at the slow corner, plan's budget 30 ohm (W 74.28 um, L 0.15 um) | 27.6 ohm | 29.45 ohm at ss_hot | 1.07 |
+| ota_gain | A0,min = 2^(N+1)/beta, eq. (13) | 67.8 dB | 77.37 dB at ss_hot | 3.01 |
+| ota_gain_fast_hot_low_supply | A0,min = 2^(N+1)/beta, eq. (13) | 67.8 dB | 74.8 dB at ff_cold, 85 C, 1.62 V | 2.24 |
+| ota_gain_input_range | A0,min = 2^(N+1)/beta, eq. (13) | 67.8 dB | 73.5 dB at ss_hot | 1.93 |
+| ota_gain_input_range_fast_hot_low_supply | A0,min = 2^(N+1)/beta, eq. (13) | 67.8 dB | 72.89 dB at ff_cold, 85 C, 1.62 V | 1.80 |
+| noise | five thermal terms in quadrature at 85 C | 160.8 uV | 179.8 uV at ff_cold, 85 C | 1.12 |
+| noise | sampled charge 2kT/(beta Cs) | 99.9 uV | 110.8 uV (beta 0.779) | 1.11 |
+| noise | OTA, nulling resistor, switches and references in quadrature | 126.1 uV | 141.7 uV held (.noise) | 1.12 |
+| noise | noise bound S_op,max = chi tau_u/3 (LSB/G)^2, eq. (18) | 27.6 nV/rtHz | 2.6 nV/rtHz, eq. (19) of the sized pair, not simulated | 0.0942 |
+| pm_hold | gm,min, eq. (20) | 25.6 uS | 2053 uS, 2 pi f_u Cc / beta at ss_hot | 80.2 |
+| pm_hold | beta x GBW, typical | 133.6 MHz | 90.43 MHz unity-gain frequency at ss_hot | 0.677 |
+| pm_hold | two-pole phase margin estimate | 65 deg | 69.58 deg at ss_hot | 1.07 |
+| settle | slewing and two-pole settling to 0.49 mV at the slow corner | 14.7 ns | 13.91 ns to 0.49 mV at ss_hot | 0.946 |
+| power | OTA supply power at 1.8 V | 5.09 mW | 6.191 mW, whole circuit at tt | 1.22 |
 
 gm1 is inferred from the hold loop's unity-gain frequency with the sized Cc and the beta of the noise run, so it reads low by the second pole's share. The settling time is the last instant at which a full-scale step in the settle run at ss_hot is outside 0.49 mV of its stretched hold. The S_op line compares two sizing figures, because the sign-off measures integrated noise only.
 
@@ -105,31 +111,31 @@ gm1 is inferred from the hold loop's unity-gain frequency with the sized Cc and 
 
 ![Held-output spectrum](datasheet/spectrum.png)
 
-The upper panel is the transistors' 64-sample held record of the sfdr bench (0.9 Vpp at 9.0625 MHz, SFDR 95.17 dBc) at its worst corner, with the model's 64-sample spectrum (noise off) as dots. The lower panel is the model's 4096-sample spectrum with noise at the same corner. Run: `signoff/hastyhold.toml`, bench sfdr and model at ff_cold, commit 038d2f4 (clean tree), extracted core, schematic blocks and model. Drawn by `doc/datasheet.py`.
+The upper panel is the transistors' 64-sample held record of the sfdr bench (0.9 Vpp at 9.0625 MHz, SFDR 95.1 dBc) at its worst corner, with the model's 64-sample spectrum (noise off) as dots. The lower panel is the model's 4096-sample spectrum with noise at the same corner. Run: `signoff/hastyhold.toml`, bench sfdr and model at ff_cold, commit d254911 (clean tree), extracted core, schematic blocks and model. Drawn by `doc/datasheet.py`.
 
 ### Hold settling
 
 ![Hold settling](datasheet/settle.png)
 
-Error of the held differential output after each full-scale step, against the end of a hold four times as long, at the worst settle corner. The row reads the error at the read instant. Run: `signoff/hastyhold.toml`, bench settle at ff_cold, commit 038d2f4 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Error of the held differential output after each full-scale step, against the end of a hold four times as long, at the worst settle corner. The row reads the error at the read instant. Run: `signoff/hastyhold.toml`, bench settle at ff_cold, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Loop gain
 
 ![Loop gain](datasheet/loop.png)
 
-Loop gain T of the hold loop at the worst pm_hold corner and of the first-stage and output common-mode loops at the worst pm_cm corner, each from a Tian-method pair of AC runs of the circuit frozen in hold with its real load. Run: `signoff/hastyhold.toml`, bench loop at tt and ss_cold, commit 038d2f4 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Loop gain T of the hold loop at the worst pm_hold corner and of the first-stage and output common-mode loops at the worst pm_cm corner, each from a Tian-method pair of AC runs of the circuit frozen in hold with its real load. Run: `signoff/hastyhold.toml`, bench loop at ss_hot and ff_cold, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Noise
 
 ![Noise](datasheet/noise.png)
 
-The noise run writes the frozen hold's total output noise, beta and Cs, and no contribution of each device, so each corner is split into its held part (.noise of the frozen hold, every device together) and the sampled kT/C. The last group is the sizing's budget, whose held bar is its four OTA and switch terms in quadrature. Run: `signoff/hastyhold.toml`, bench noise at every corner at 85 C, commit 038d2f4 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Each corner is split into its held part (.noise of the frozen hold, every device together) and the sampled kT/C. The bench also prints the held noise of each device group (held_GROUP_uv), which doc/note_noise_target.rst tables. The last group is the sizing's budget, whose held bar is its four OTA and switch terms in quadrature. Run: `signoff/hastyhold.toml`, bench noise at every corner at 85 C, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Model SNDR against input amplitude
 
 ![Model SNDR against input amplitude](datasheet/sndr_amplitude.png)
 
-SNDR of the model with noise on 4096-sample records against the input amplitude, at the worst sndr_model corner. Run: `signoff/hastyhold.toml`, bench model at ss_hot, commit 038d2f4 (clean tree), model. Drawn by `doc/datasheet.py`.
+SNDR of the model with noise on 4096-sample records against the input amplitude, at the worst sndr_model corner. Run: `signoff/hastyhold.toml`, bench model at ss_hot, commit d254911 (clean tree), model. Drawn by `doc/datasheet.py`.
 
 ### Layout
 
@@ -143,49 +149,52 @@ The model computes the held error of every sample from finite gain, slewing and 
 
 | Corner | Transistors, 64 samples | Model, noise off | Difference | Model with noise, 4096 samples |
 |---|---|---|---|---|
-| tt | 97.68 dB | 97.85 dB | +0.168 dB | 65.68 dB |
-| ss_hot | 101.2 dB | 103.1 dB | +1.89 dB | 65.43 dB |
-| ss_cold | 100.5 dB | 99.84 dB | +0.657 dB | 67.31 dB |
-| ff_cold | 95.02 dB | 95.59 dB | +0.567 dB | 66.23 dB |
+| tt | 97.54 dB | 97.93 dB | +0.395 dB | 66.25 dB |
+| ss_hot | 100.2 dB | 101.9 dB | +1.68 dB | 66.06 dB |
+| ss_cold | 99.9 dB | 100.9 dB | +0.965 dB | 67.84 dB |
+| ff_cold | 94.96 dB | 95.51 dB | +0.551 dB | 66.75 dB |
 
 The model's parameters at tt:
 
 | Parameter | Value | Unit | Source deck |
 |---|---|---|---|
-| a0_db | 82.65 | dB | `hold` |
-| a0_swing_db | 82.04 | dB | `hold` |
-| gain_change_pct | 6.814 | % | `hold` |
-| beta | 0.7897 |  | `hold` |
+| a0_db | 82.48 | dB | `hold` |
+| a0_swing_db | 81.85 | dB | `hold` |
+| gain_change_pct | 6.899 | % | `hold` |
+| beta | 0.7924 |  | `hold` |
 | gbw_mhz | 144.6 | MHz | `hold` |
-| beta_gbw_mhz | 114.2 | MHz | `hold` |
-| pm_deg | 70.78 | deg | `hold` |
-| slew_v_per_us | 203.5 | V/us | `hold` |
+| beta_gbw_mhz | 114.6 | MHz | `hold` |
+| pm_deg | 70.37 | deg | `hold` |
+| slew_v_per_us | 203.3 | V/us | `hold` |
 | hold_window_ns | 24.26 | ns | `sequence` |
-| sampling_delay_ns | 0.2899 | ns | `sequence` |
+| sampling_delay_ns | 0.2912 | ns | `sequence` |
 | ron_p_mid_ohm | 21.25 | ohm | `switch` |
 | ron_p_low_ohm | 20.38 | ohm | `switch` |
 | ron_p_high_ohm | 22.08 | ohm | `switch` |
 | ron_n_mid_ohm | 21.25 | ohm | `switch` |
 | ron_n_low_ohm | 20.38 | ohm | `switch` |
 | ron_n_high_ohm | 22.08 | ohm | `switch` |
-| r_bottom_ohm | 15.74 | ohm | `switch` |
+| r_bottom_ohm | 15.21 | ohm | `switch` |
 | cs_p_pf | 1.181 | pF | `switch and extracted core` |
 | cs_n_pf | 1.181 | pF | `switch and extracted core` |
-| c_xp_ff | 100.7 | fF | `extracted core` |
-| c_xn_ff | 99.19 | fF | `extracted core` |
+| c_xp_ff | 101.3 | fF | `extracted core` |
+| c_xn_ff | 99.71 | fF | `extracted core` |
 | c_ap_ff | 124.6 | fF | `extracted core` |
 | c_an_ff | 121.9 | fF | `extracted core` |
-| injection_mv | -0.4606 | mV | `switch` |
-| cm_memory | 0.5899 |  | `sequence` |
-| cm_square0_per_v | 0.003688 | 1/V | `sequence` |
-| cm_square1_per_v | -0.01521 | 1/V | `sequence` |
-| cm_product0_per_v | -0.001912 | 1/V | `sequence` |
-| cm_product1_per_v | 0.0008485 | 1/V | `sequence` |
-| cm_fit_uv | 115.3 | uV | `sequence` |
-| cm_to_dm | 0.003063 |  | `hold` |
-| noise_sampled_uv | 94.27 | uV | `hold` |
-| noise_held_uv | 135.1 | uV | `hold` |
-| noise_uv | 164.7 | uV | `hold` |
+| injection_mv | -0.4696 | mV | `switch` |
+| cm_memory | 0.5981 |  | `sequence` |
+| cm_square0_per_v | 0.00446 | 1/V | `sequence` |
+| cm_square1_per_v | -0.01573 | 1/V | `sequence` |
+| cm_product0_per_v | -0.002844 | 1/V | `sequence` |
+| cm_product1_per_v | 0.001385 | 1/V | `sequence` |
+| cm_fit_uv | 126.6 | uV | `sequence` |
+| cm_to_dm | 0.00306 |  | `hold` |
+| static_cubic_per_v2 | -0.00002483 | 1/V^2 | `sequence` |
+| static_hd3_uv | 0.5656 | uV | `sequence` |
+| static_fit_uv | 0.3563 | uV | `sequence` |
+| noise_sampled_uv | 94.11 | uV | `hold` |
+| noise_held_uv | 122.4 | uV | `hold` |
+| noise_uv | 154.4 | uV | `hold` |
 
 ## Open items
 
@@ -193,12 +202,10 @@ These items of `signoff/pending` stand open in this run:
 
 | Item | Reason |
 |---|---|
-| `input_pair_hold_range` | the plan's hold input range is the settled summing-node common mode +/-0.1 V; with the summing nodes frozen 0.1 V below where they settle, the OTA gain reads 64.5 dB at ss_cold and 65.1 dB at ff, 85 C, 1.62 V (73.6 and 71.1 dB at 0.05 V below), because VBPC follows the input-pair replica at ground rather than the hold common mode; where the circuit settles the gain is 73.5 dB or more everywhere |
-| `sizing_seeds` | dsr/seeds.toml still holds the OTA operating point from before Rbnc was lengthened (Mload and Mncasc drain voltages); sized again, Mncasc would be 34.5 um and Mload 24.62 um against the drawn 33 and 25.34 um |
-| `sizing_targets` | the sizing summary misses two design targets that gate nothing: noise 167.2 uV against the 160 uV target (the 200 uV gate passes), and tail headroom 0.084 V against 0.166 V at 1.62 V, which the tool computes with the typical VSG; the drawn Mtail clears vdsat by 55 mV at ss_cold |
-| `bottom_plate_ron` | the bottom-plate switch reads 41.1 ohm at ss_hot on the extracted core (core_ron), against the plan's 30 ohm; no row limits it, and the tracking row holds |
+| `sizing_targets` | two sizing targets that gate nothing are missed after three recorded attempts each: the held noise is 168.7 uV at tt and 180.9 uV at ff_cold (85 C, bench) against the 160 uV target, and the tool reads 160.8 uV (doc/note_noise_target.rst, which gives what it needs: Cs at 1.62 pF a side or 1.43 times gm1, about 0.9 mW); the tail headroom reads 0.084 V at 1.62 V, ss -40 C, at the top of the hold input range against the tool's 0.153 V, and the drawn Mtail sits 9 mV under its vdsat there, which the gain does not feel (82.3 dB), because the input pair's VSG at that corner leaves no more room and only a lower VCMX at ss -40 C would give it (doc/note_cascode_bias.rst) |
+| `model_third_harmonic` | the model carries the static third-order error of the held levels but not the part that needs a moving input, so at ss_hot its third harmonic is about half the transistors'; with a 13-finger Mbottom, which balances XP and XN and takes the second harmonic to -122 dBc, the model misses model_agreement at every corner (doc/note_bottom_plate_switch.rst), so Mbottom keeps 12 fingers |
 | `ci_time` | the .ci/run of commit 038d2f4 took 41.6 minutes on 8 cores against the 30-minute aim, after three recorded attempts (doc/runtimes.rst); its simulations sum to about 310 CPU minutes, so 8 cores cannot bring it under 39 minutes; the 64-sample records of sfdr (9 runs) and of the model bench (4 runs) alone take 150 CPU minutes at the step that keeps their numerical floor below -105 dBc |
 
 ## Run
 
-The sign-off ran at commit 038d2f4 with a clean work tree, as `make signoff` recorded in `build/signoff/commit.txt`. `make datasheet` read `build/signoff/hastyhold/` and `build/signoff/hh_core/` (`spec/values.csv`, `report.json` and the run folders named under each figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page. To rebuild it, you run `make signoff` and then `make datasheet` in a clean work tree.
+The sign-off ran at commit d254911 with a clean work tree, as `make signoff` recorded in `build/signoff/commit.txt`. `make datasheet` read `build/signoff/hastyhold/` and `build/signoff/hh_core/` (`spec/values.csv`, `report.json` and the run folders named under each figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page. To rebuild it, you run `make signoff` and then `make datasheet` in a clean work tree.
