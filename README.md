@@ -117,7 +117,7 @@ The second builds everything (netlists, device tables, sizing) and passes the te
 make test
 ```
 
-`make signoff` runs the whole sign-off. It takes about 20 minutes on 8 cores (21.3 minutes for the whole `.ci/run` of commit d254911, `doc/runtimes.rst`), and about 70 minutes on 2 cores. Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
+`make signoff` runs the whole sign-off. It takes about 20 minutes on 8 cores (21.3 minutes for the whole `.ci/run` of commit d254911, `doc/runtimes.rst`), and an estimated 70 minutes on 2 cores (not run). Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
 
 ## Layout of the tree
 
