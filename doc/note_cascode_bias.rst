@@ -170,6 +170,32 @@ Figures from ``signoff sim signoff/hastyhold.toml ota --corner C`` and ``signoff
 
 The tail is the one device that leaves saturation over the range. At ss_cold with the common mode 0.1 V up its drain-source voltage is 9 mV below its vdsat, against 3 mV above it before the change, because the input pair's body effect takes 36 mV there. The gain does not feel it (the tail sets only the common-mode current, and the first-stage loop follows it): the high reads are the highest at that corner. The sizing tool's tail headroom check states the same at its own estimate, and only a lower VCMX at ss, -40 C would lift it, which the bottom-plate switches also see.
 
+Tail headroom
+-------------
+
+Three changes to the first stage were run once through ``signoff sim signoff/hastyhold.toml ota --corner ss_cold --samples 0`` on copies of commit 7ec49e0 (extracted core), to see what lifts the tail at the top of the hold input range. None is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Mtail over its vdsat, common mode 0.1 V up
+     - Outcome
+   * - none (drawn)
+     - -8.6 mV
+     - every figure read, ota_gain_input_range 82.2 dB
+   * - Mtail 1.5 times as wide (1122.48 um, 72 fingers)
+     - not read
+     - the tail current rises with the width at the same VBP, and the hold common mode still moved 3.1 mV between the last two holds, so the run is void
+   * - Mtail at L = 0.35 um instead of 0.5 um
+     - not read
+     - the tail current rises again, and the frozen operating point of AP is 131 mV from the transient, so the run is void
+   * - input pair 1.5 times as wide (132.84 um, 27 fingers)
+     - +78.2 mV
+     - the pair's VSG falls and the tail gains 87 mV, but the input pair keeps only 44 mV over its vdsat 0.1 V below the settled common mode, and the hold common mode moved 1.25 mV between the last two holds, so the run is void
+
+A lower vdsat at the same current needs the tail and its mirror in hh_bias scaled together, and a wider input pair lowers beta and moves the noise, the settling and the sizing tool's whole first stage. Either is a redesign of the first stage, which was not made, so the tail stays 9 mV under its vdsat at that one corner, where the gain is the highest of the range.
+
 Rest of the circuit
 -------------------
 
