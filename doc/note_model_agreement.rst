@@ -124,3 +124,26 @@ The floor turned out to be the simulator's. The sfdr deck ran with ngspice's def
      - -106.8 dBc
 
 The sfdr deck, and with it the model bench's transistor record, now runs with trtol = 1 and a 0.1 ns cap. Against the model's figures above, the difference becomes 0.32 dB at ss_cold and 1.96 dB at ss_hot. At ss_hot the third harmonic (-110 dBc) is now the largest part of the floor, and the model's is about 3 times too small, as described above, so that corner keeps little margin. The figures of the sign-off run are in the datasheet.
+
+The third harmonic
+------------------
+
+The model's third harmonic was then worked on directly, because a more symmetric bottom-plate switch takes the second harmonic away and leaves the third to set the SNDR (``doc/note_bottom_plate_switch.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at ss_hot
+   * - 1
+     - Summing-node steps of PH1E read at five input levels instead of three, fitted with a cubic (model bench on a copy of commit f3547bc)
+     - The steps are linear in the level to 0.3 uV, and their cubic gives 0.08 uV of third harmonic, so charge injection is not the missing part. Not kept.
+   * - 2
+     - Static third-order error of the sequence's held levels beyond the model's own static value (``doc/note_model.rst``), rerun with ``--reread`` on the model bench's run folders of commit bcfec3a
+     - 0.63 uV of third harmonic added, difference 1.95 dB before and 1.52 dB after, and lower at every other corner. Kept. The CI of commit d254911 reads 1.68 dB.
+   * - 3
+     - The same static term with the 13-finger Mbottom, whose second harmonic is -122 dBc (rerun on that switch's run folders)
+     - 2.2 dB, so row model_agreement is still missed with that switch.
+
+What is left of the transistors' third harmonic does not show in the static levels of the sequence. It grows with the input slope, so it needs a block deck with a moving input, and the model has none yet. Until it does, Mbottom keeps 12 fingers, whose second harmonic the model follows, and the item stays on the pending list as model_third_harmonic.
