@@ -143,7 +143,7 @@ The model's third harmonic was then worked on directly, because a more symmetric
      - Static third-order error of the sequence's held levels beyond the model's own static value (``doc/note_model.rst``), rerun with ``--reread`` on the model bench's run folders of commit bcfec3a
      - 0.63 uV of third harmonic added, difference 1.95 dB before and 1.52 dB after, and lower at every other corner. Kept. The CI of commit d254911 reads 1.68 dB.
    * - 3
-     - The same static term with the 13-finger Mbottom, whose second harmonic is -122 dBc (rerun on that switch's run folders)
+     - A static cubic of the same kind (the held levels fitted after a term for the previous held value) with the 13-finger Mbottom, whose second harmonic is -122 dBc, computed on that switch's run folders outside the model
      - 2.2 dB, so row model_agreement is still missed with that switch.
 
 What is left of the transistors' third harmonic does not show in the static levels of the sequence. It grows with the input slope, so it needs a block deck with a moving input, and the model has none yet. Until it does, Mbottom keeps 12 fingers, whose second harmonic the model follows, and the item stays on the pending list as model_third_harmonic.
