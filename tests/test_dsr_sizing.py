@@ -22,25 +22,25 @@ NAMES = {
 }
 
 
+def load_table(path, what):
+    assert path.is_file(), f"{path} is missing: build it with 'make lut' before this test"
+    print(f"{what} from {path}")
+    return load(path)
+
+
 @pytest.fixture(scope="module")
 def tables():
-    assert TABLE.is_file(), f"{TABLE} is missing: build it with 'make lut' before this test"
-    print(f"tables from {TABLE}")
-    return load(TABLE)
+    return load_table(TABLE, "tables")
 
 
 @pytest.fixture(scope="module")
 def slow_tables():
-    assert SLOW_TABLE.is_file(), f"{SLOW_TABLE} is missing: build it with 'make lut' before this test"
-    print(f"slow tables from {SLOW_TABLE}")
-    return load(SLOW_TABLE)
+    return load_table(SLOW_TABLE, "slow tables")
 
 
 @pytest.fixture(scope="module")
 def slow_cold():
-    assert SLOW_COLD_TABLE.is_file(), f"{SLOW_COLD_TABLE} is missing: build it with 'make lut'"
-    print(f"ss -40 C tables from {SLOW_COLD_TABLE}")
-    return load(SLOW_COLD_TABLE)
+    return load_table(SLOW_COLD_TABLE, "ss -40 C tables")
 
 
 @pytest.fixture(scope="module")
