@@ -83,4 +83,6 @@ The step caps halved the time of each long run with their figures unchanged. ``s
 
 The per-run times fell by more than the step caps explain. In the run of d6d1c6d one sfdr run took 11.7 minutes on average and the settle runs 7.3 minutes, against 4.6 and 1.8 minutes for the same decks run alone on this machine (``signoff sim``), so those runs were slowed two to four times, most likely by other load on the machine, which was not recorded. In the run of d254911 the sfdr runs took 4.8 minutes on average and the settle runs 1.6 minutes, close to their times alone. The earlier estimate that eight cores could not go under 39 minutes took those slowed times as CPU time, and it does not hold. The settle cap was checked at one corner (0.00307 mV at a 0.02 ns cap against 0.00301 mV at 0.05 ns, ss_hot, 56 s against 111 s alone), and core_ron's at two (its figures moved by 0.006 ohm or less at ss_hot and ff_cold, 52 s against 138 s and 113 s alone). The stress bench keeps its 0.02 ns step, because at a 0.05 ns cap its phase swing read 0.9 mV lower at ff_cold. The sfdr deck keeps its 0.1 ns cap: at 0.25 ns it read an SNDR 0.12 dB lower at ss_hot, which alone would have moved model_agreement at that corner from 1.89 to 2.01 dB.
 
+The ``.ci/run`` of commit 839bb3e, whose circuits and benches are those of d254911, took 1012 s (16.9 minutes) with every figure equal, its spec check 864 s and its runs 109 minutes in all, so the time of one run varies by about a fifth on this machine.
+
 On a 2-core machine the same 133 minutes of runs need about 70 minutes, within the 120-minute limit of CI but not within the 30-minute aim.

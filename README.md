@@ -21,7 +21,7 @@ CLK high is track and CLK low is hold. In track the bootstrapped input switches 
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit d254911 on the 8-core development machine, which ran `signoff run` on both configurations. Both ended in SIGNOFF PASS. In the whole-circuit rows the core (the four bootstrapped switches and the sampling network) is the C-only extraction of its layout, and the clock generator, bias, OTA and CMFB are their schematics with junction areas and estimated wire loads. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. Rows marked "project" are the project's own; every other limit is the specification's. The model rows compare the model with the same extracted-core circuit.
+Every figure below comes from one `.ci/run` in a clean clone of commit 839bb3e on the 8-core development machine (the run of d254911, with the same circuits and benches, gave every figure the same), which ran `signoff run` on both configurations. Both ended in SIGNOFF PASS. In the whole-circuit rows the core (the four bootstrapped switches and the sampling network) is the C-only extraction of its layout, and the clock generator, bias, OTA and CMFB are their schematics with junction areas and estimated wire loads. Each row was run at tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C) unless it says otherwise, and the worst corner is named. Rows marked "project" are the project's own; every other limit is the specification's. The model rows compare the model with the same extracted-core circuit.
 
 | Row | Figure | Limit | tt | Worst corner |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ The second builds everything (netlists, device tables, sizing) and passes the te
 make test
 ```
 
-`make signoff` runs the whole sign-off. It takes about 20 minutes on 8 cores (21.3 minutes for the whole `.ci/run` of commit d254911, `doc/runtimes.rst`), and an estimated 70 minutes on 2 cores (not run). Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
+`make signoff` runs the whole sign-off. It takes about 20 minutes on 8 cores (21.3 and 16.9 minutes for the whole `.ci/run` of commits d254911 and 839bb3e, `doc/runtimes.rst`), and an estimated 70 minutes on 2 cores (not run). Its results land in `build/signoff/hastyhold/` and `build/signoff/hh_core/`: `report.json` holds the verdict and every figure, `spec/table.md` and `spec/values.csv` hold the results table, and each run's deck and log are kept beside them. `make datasheet` then writes `doc/datasheet.md` and its plots in `doc/datasheet/` from those results, the sizing and the model, and fails if any result it needs is missing. CI runs `.ci/run`, which calls `make test`, runs `signoff run` on every configuration in `signoff/` side by side, builds the datasheet and prints `signoff/pending`.
 
 ## Layout of the tree
 

@@ -4,7 +4,7 @@
 
 hastyhold is a fully differential flip-around track-and-hold for the front of a 10-bit 20 MS/s pipeline ADC on SKY130 (1.8 V devices). It samples the input with bootstrapped NMOS switches and bottom-plate sampling on 1.19 pF a side, and holds the sample across a two-stage Miller OTA with switched-capacitor common-mode feedback. CLK high is track and CLK low is hold, and the held output is valid from the end of settling until 0.5 ns after the next CLK rise.
 
-Every figure on this page comes from one sign-off run of commit d254911 (clean tree): `signoff run signoff/hh_core.toml` (verdict PASS) and `signoff run signoff/hastyhold.toml` (verdict PASS).
+Every figure on this page comes from one sign-off run of commit 839bb3e (clean tree): `signoff run signoff/hh_core.toml` (verdict PASS) and `signoff run signoff/hastyhold.toml` (verdict PASS).
 
 ## Pins
 
@@ -111,31 +111,31 @@ gm1 is inferred from the hold loop's unity-gain frequency with the sized Cc and 
 
 ![Held-output spectrum](datasheet/spectrum.png)
 
-The upper panel is the transistors' 64-sample held record of the sfdr bench (0.9 Vpp at 9.0625 MHz, SFDR 95.1 dBc) at its worst corner, with the model's 64-sample spectrum (noise off) as dots. The lower panel is the model's 4096-sample spectrum with noise at the same corner. Run: `signoff/hastyhold.toml`, bench sfdr and model at ff_cold, commit d254911 (clean tree), extracted core, schematic blocks and model. Drawn by `doc/datasheet.py`.
+The upper panel is the transistors' 64-sample held record of the sfdr bench (0.9 Vpp at 9.0625 MHz, SFDR 95.1 dBc) at its worst corner, with the model's 64-sample spectrum (noise off) as dots. The lower panel is the model's 4096-sample spectrum with noise at the same corner. Run: `signoff/hastyhold.toml`, bench sfdr and model at ff_cold, commit 839bb3e (clean tree), extracted core, schematic blocks and model. Drawn by `doc/datasheet.py`.
 
 ### Hold settling
 
 ![Hold settling](datasheet/settle.png)
 
-Error of the held differential output after each full-scale step, against the end of a hold four times as long, at the worst settle corner. The row reads the error at the read instant. Run: `signoff/hastyhold.toml`, bench settle at ff_cold, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Error of the held differential output after each full-scale step, against the end of a hold four times as long, at the worst settle corner. The row reads the error at the read instant. Run: `signoff/hastyhold.toml`, bench settle at ff_cold, commit 839bb3e (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Loop gain
 
 ![Loop gain](datasheet/loop.png)
 
-Loop gain T of the hold loop at the worst pm_hold corner and of the first-stage and output common-mode loops at the worst pm_cm corner, each from a Tian-method pair of AC runs of the circuit frozen in hold with its real load. Run: `signoff/hastyhold.toml`, bench loop at ss_hot and ff_cold, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Loop gain T of the hold loop at the worst pm_hold corner and of the first-stage and output common-mode loops at the worst pm_cm corner, each from a Tian-method pair of AC runs of the circuit frozen in hold with its real load. Run: `signoff/hastyhold.toml`, bench loop at ss_hot and ff_cold, commit 839bb3e (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Noise
 
 ![Noise](datasheet/noise.png)
 
-Each corner is split into its held part (.noise of the frozen hold, every device together) and the sampled kT/C. The bench also prints the held noise of each device group (held_GROUP_uv), which doc/note_noise_target.rst tables. The last group is the sizing's budget, whose held bar is its four OTA and switch terms in quadrature. Run: `signoff/hastyhold.toml`, bench noise at every corner at 85 C, commit d254911 (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
+Each corner is split into its held part (.noise of the frozen hold, every device together) and the sampled kT/C. The bench also prints the held noise of each device group (held_GROUP_uv), which doc/note_noise_target.rst tables. The last group is the sizing's budget, whose held bar is its four OTA and switch terms in quadrature. Run: `signoff/hastyhold.toml`, bench noise at every corner at 85 C, commit 839bb3e (clean tree), extracted core, schematic blocks. Drawn by `doc/datasheet.py`.
 
 ### Model SNDR against input amplitude
 
 ![Model SNDR against input amplitude](datasheet/sndr_amplitude.png)
 
-SNDR of the model with noise on 4096-sample records against the input amplitude, at the worst sndr_model corner. Run: `signoff/hastyhold.toml`, bench model at ss_hot, commit d254911 (clean tree), model. Drawn by `doc/datasheet.py`.
+SNDR of the model with noise on 4096-sample records against the input amplitude, at the worst sndr_model corner. Run: `signoff/hastyhold.toml`, bench model at ss_hot, commit 839bb3e (clean tree), model. Drawn by `doc/datasheet.py`.
 
 ### Layout
 
@@ -202,10 +202,9 @@ These items of `signoff/pending` stand open in this run:
 
 | Item | Reason |
 |---|---|
-| `sizing_targets` | two sizing targets that gate nothing are missed after three recorded attempts each: the held noise is 168.7 uV at tt and 180.9 uV at ff_cold (85 C, bench) against the 160 uV target, and the tool reads 160.8 uV (doc/note_noise_target.rst, which gives what it needs: Cs at 1.62 pF a side or 1.43 times gm1, about 0.9 mW); the tail headroom reads 0.084 V at 1.62 V, ss -40 C, at the top of the hold input range against the tool's 0.153 V, and the drawn Mtail sits 9 mV under its vdsat there, which the gain does not feel (82.3 dB), because the input pair's VSG at that corner leaves no more room and only a lower VCMX at ss -40 C would give it (doc/note_cascode_bias.rst) |
+| `sizing_targets` | two sizing targets that gate nothing are missed: the noise is 167.9 uV at tt and 179.8 uV at ff_cold (85 C, bench, CI of d254911) against the 160 uV target after three recorded attempts, and the tool reads 160.8 uV (doc/note_noise_target.rst gives what it needs: Cs at 1.62 pF a side or 1.43 times gm1, about 0.9 mW); the tail headroom reads 0.084 V at 1.62 V, ss -40 C, at the top of the hold input range against the tool's 0.153 V, and the drawn Mtail sits 9 mV under its vdsat there, which the gain does not feel (82.2 dB over the range at ss_cold); three changes were run once at ss_cold (a wider or shorter Mtail, a wider input pair) and none holds every figure without a redesign of the first stage, because the input pair's VSG at that corner leaves no more room (doc/note_cascode_bias.rst, Tail headroom) |
 | `model_third_harmonic` | the model carries the static third-order error of the held levels but not the part that needs a moving input, so at ss_hot its third harmonic is about half the transistors'; with a 13-finger Mbottom, which balances XP and XN and takes the second harmonic to -122 dBc, the model misses model_agreement at every corner (doc/note_bottom_plate_switch.rst), so Mbottom keeps 12 fingers |
-| `ci_time` | the .ci/run of commit 038d2f4 took 41.6 minutes on 8 cores against the 30-minute aim, after three recorded attempts (doc/runtimes.rst); its simulations sum to about 310 CPU minutes, so 8 cores cannot bring it under 39 minutes; the 64-sample records of sfdr (9 runs) and of the model bench (4 runs) alone take 150 CPU minutes at the step that keeps their numerical floor below -105 dBc |
 
 ## Run
 
-The sign-off ran at commit d254911 with a clean work tree, as `make signoff` recorded in `build/signoff/commit.txt`. `make datasheet` read `build/signoff/hastyhold/` and `build/signoff/hh_core/` (`spec/values.csv`, `report.json` and the run folders named under each figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page. To rebuild it, you run `make signoff` and then `make datasheet` in a clean work tree.
+The sign-off ran at commit 839bb3e with a clean work tree, as `make signoff` recorded in `build/signoff/commit.txt`. `make datasheet` read `build/signoff/hastyhold/` and `build/signoff/hh_core/` (`spec/values.csv`, `report.json` and the run folders named under each figure), the sizing in `build/dsr/`, and `signoff/pending`. Nothing was simulated for this page. To rebuild it, you run `make signoff` and then `make datasheet` in a clean work tree.
