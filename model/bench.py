@@ -120,10 +120,11 @@ def collect(directory, netlist):
     # third-order static error of the held levels beyond what the other effects give
     # The OTA transfer of the frozen hold carries only part of the cubic that the clocked circuit
     # holds at DC, so the rest is read from the sequence's own held levels.
-    start = records.COMMON_MODE_START
+    static_model = TrackHold(values)
     levels = sequence["sampled"]
-    static = TrackHold(values).hold(TrackHold(values).injected(levels))
-    cubic, cubic_left = effects.cubic_fit(levels[start - 1:], sequence["held"][start - 1:] - static[start - 1:])
+    static = static_model.hold(static_model.injected(levels))
+    used = slice(records.COMMON_MODE_START - 1, None)
+    cubic, cubic_left = effects.cubic_fit(levels[used], sequence["held"][used] - static[used])
     values["static_cubic"] = cubic
 
     def level(fit, at):
